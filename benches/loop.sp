@@ -1,0 +1,87 @@
+* loop.sp  whole loop from enable to hold, and reference-device leakage
+* ----------------------------------------------------------------------------
+* Supplies through 1 ohm, EN through 1 kohm with 1 us edges. IBIAS is 0.5 V
+* over a kit rppd, copied into the pin from VDD, so it tracks the ceiling
+* resistors at every corner and counts in the quiescent current.
+* ----------------------------------------------------------------------------
+.include ../spice/azowellbias.spice
+.include well_load.spice
+.include ibias_reference.spice
+
+* supplies
+vsupply   vdd_src   0 {vdd}
+rsupply   vdd_src   VDD 1
+vsupplyio vddio_src 0 {vddio}
+rsupplyio vddio_src VDDIO 1
+
+* enable, 0.1 ms
+ven   en_src 0 pwl(0 0 100u 0 101u {vdd})
+ren   en_src EN 1k
+
+* bias current
+xibias VDD IBIAS VSS ibias_reference
+vss   VSS 0 0
+
+* device under test and the well it drives
+xdut  VDD VDDIO VSS EN IBIAS VNW READY azowellbias
+xload VNW VDD VSS well_load
+cready READY VSS 5f
+
+* Reference devices on their own supply. One sits in the driven well, the other
+* in a well ramped slowly from VDD to VDD + 0.5 V during the run, which traces
+* the leakage curve without a second simulation of the loop.
+vref_vdd   ref_vdd    0 {vdd}
+vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 5m 0.5)
+vref_hold  VNW        ref_well 0
+vref_d1    ref_d1     0 0
+vref_d2    ref_d2     0 0
+xref_hold  ref_d1 ref_vdd ref_vdd ref_well sg13_lv_pmos w=80u l=0.13u ng=16
+xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
+
+.control
+set num_threads=1
+save v(VNW) v(VDD) v(xdut.done) v(READY) i(vsupply) i(vsupplyio)
+save i(vref_d1) i(vref_hold) i(vref_d2) i(vref_ramp)
+tran 1u 5m 0 2u
+
+* settled bias and ripple over the hold window
+let bias = v(VNW) - v(VDD)
+let half = v(VDD)[0] / 2
+meas tran bias_final avg bias from=4m to=5m
+meas tran bias_high max bias from=4m to=5m
+meas tran bias_low min bias from=4m to=5m
+meas tran bias_peak max bias from=100u to=5m
+meas tran t_release when v(xdut.done)=$&half rise=1
+meas tran bias_floor min bias from=t_release to=5m
+let error = abs(bias - bias_final)
+meas tran t_last when error=0.02 cross=last
+meas tran iq_vdd avg i(vsupply) from=4m to=5m
+meas tran iq_vddio avg i(vsupplyio) from=4m to=5m
+meas tran ready_at when v(READY)=$&half rise=1
+
+let ripple_mv = (bias_high - bias_low) * 1000
+let bias_max_mv = bias_peak * 1000
+let bias_min_mv = bias_floor * 1000
+let settle_ms = (t_last - 100u) * 1000
+let iq_ua = -(iq_vdd + iq_vddio) * 1e6
+let bias_mv = bias_final * 1000
+let ready_ms = ready_at * 1000
+let release_ms = t_release * 1000
+echo "bias_mv = $&bias_mv"
+echo "ripple_mv = $&ripple_mv"
+echo "bias_max_mv = $&bias_max_mv"
+echo "bias_min_mv = $&bias_min_mv"
+echo "settle_ms = $&settle_ms"
+echo "iq_ua = $&iq_ua"
+echo "release_ms = $&release_ms"
+echo "ready_ms = $&ready_ms"
+
+* reference-device leakage, drain plus well current
+let leak_hold = abs(i(vref_d1)) + abs(i(vref_hold))
+let leak_sweep = abs(i(vref_d2)) + abs(i(vref_ramp))
+meas tran leak_settled avg leak_hold from=4m to=5m
+meas tran leak_min min leak_sweep from=200u to=5m
+let leak_ratio = leak_settled / leak_min
+echo "leak_ratio = $&leak_ratio"
+.endc
+.end

@@ -1,0 +1,47 @@
+// ----------------------------------------------------------------------------
+// bias_control.sv  direction, gear and ready for the well bias loop
+// ----------------------------------------------------------------------------
+// The loop has no clock. The reversal flags are clocked by the direction
+// itself, one on each edge, and held clear until EN and start-up done.
+
+module bias_control (
+    input  logic en,
+    input  logic done,
+    input  logic monitor_up,
+    input  logic above_ceiling,
+    input  logic at_floor,
+    output logic pump_up,
+    output logic pump_on,
+    output logic fast,
+    output logic ready
+);
+
+    logic run;
+    logic direction;
+    logic fell;
+    logic rose;
+    logic slow;
+
+    assign run       = en & done;
+    assign direction = monitor_up & ~above_ceiling;
+
+    // reversal flags
+    always_ff @(negedge direction or negedge run) begin
+        if (!run) fell <= 1'b0;
+        else      fell <= 1'b1;
+    end
+
+    always_ff @(posedge direction or negedge run) begin
+        if (!run) rose <= 1'b0;
+        else      rose <= 1'b1;
+    end
+
+    // Two reversals in either order select the slow gear.
+    assign slow    = fell & rose;
+
+    assign pump_up = direction;
+    assign pump_on = run;
+    assign fast    = ~slow;
+    assign ready   = run & (slow | at_floor);
+
+endmodule

@@ -1,0 +1,65 @@
+* ----------------------------------------------------------------------------
+* bias_network.spice  bias currents, common-mode reference, start-up done
+* ----------------------------------------------------------------------------
+.subckt bias_network EN IBIAS VCM DONE IB_OTA IB_MON IB_CEILCMP IB_PUMP IB_DRV
++ IB_CEIL IUP VDD VSS
+
+* ---- enable -----------------------------------------------------------------
+xenp  enb  EN   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
+xenn  enb  EN   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* ---- reference fold ---------------------------------------------------------
+* IBIAS (250 nA) lands on four 62.5 nA units; two copy units take 125 nA into
+* ten 12.5 nA PMOS units, so IB_CEIL is exactly half of IBIAS by unit count.
+xn0   IBIAS IBIAS VSS  VSS sg13_lv_nmos w=2u l=4u m=4
+xn1   nf    IBIAS VSS  VSS sg13_lv_nmos w=2u l=4u m=2
+xnsw  pg    EN    nf   VSS sg13_lv_nmos w=2u l=0.13u   $ fold switch, off while EN is low
+xp0   pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10
+xpoff pg    EN    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u  $ pulls the mirror rail off
+
+* PMOS cascode gate, one unit into a long diode about 0.55 V below VDD
+xn2   ncb   IBIAS VSS  VSS sg13_lv_nmos w=0.5u l=4u      $ about 16 nA
+xpcb  pcb   pcb   VDD  VDD sg13_lv_pmos w=1u l=10u
+xncb  pcb   EN    ncb  VSS sg13_lv_nmos w=1u l=0.13u
+
+* ---- outputs ----------------------------------------------------------------
+* Units are 2/4 um at 12.5 nA, each output cascoded by a 4/0.5 um device.
+xo1   o1    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8      $ 100 nA
+xc1   IB_OTA      pcb o1  VDD sg13_lv_pmos w=4u l=0.5u
+xo2   o2    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4      $ 50 nA
+xc2   IB_MON      pcb o2  VDD sg13_lv_pmos w=4u l=0.5u
+xo3   o3    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4      $ 50 nA
+xc3   IB_CEILCMP  pcb o3  VDD sg13_lv_pmos w=4u l=0.5u
+xo4   o4    pg    VDD  VDD sg13_lv_pmos w=1.6u l=4u m=2    $ 20 nA by width
+xc4   IB_PUMP     pcb o4  VDD sg13_lv_pmos w=4u l=0.5u
+xo5   o5    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8      $ 100 nA
+xc5   IB_DRV      pcb o5  VDD sg13_lv_pmos w=4u l=0.5u
+xo6   o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10     $ 125 nA, half of IBIAS
+xc6   IB_CEIL     pcb o6  VDD sg13_lv_pmos w=4u l=0.5u
+xo8   o8    pg    VDD  VDD sg13_lv_pmos w=0.5u l=6.4u      $ about 2 nA up-bias
+xc8   IUP         pcb o8  VDD sg13_lv_pmos w=4u l=0.5u
+
+* ---- common-mode reference --------------------------------------------------
+* Two 10 Mohm rhigh halves give VDD/2 at 60 nA.
+xvsw  vtop  enb   VDD  VDD sg13_lv_pmos w=2u l=0.13u
+xrv1  vtop  VCM   VSS  rhigh w=0.5u l=3400u
+xrv2  VCM   VSS   VSS  rhigh w=0.5u l=3400u
+xcv   VCM   VSS   cap_cmim w=36u l=36u                    $ 2 pF against kickback
+
+* ---- start-up done ----------------------------------------------------------
+* One unit charges 5 pF, so DONE rises about 280 us after the bias is up, after
+* the transimpedance stage has settled.
+xo9   vt    pg    VDD  VDD sg13_lv_pmos w=2u l=4u          $ 12.5 nA
+xct   vt    VSS   cap_cmim w=58u l=58u                    $ 5 pF
+xrst  vt    enb   VSS  VSS sg13_lv_nmos w=1u l=0.13u      $ clears the ramp while EN is low
+
+* Schmitt trigger, long devices to limit the crowbar current on the slow ramp
+xsp1  sp    vt    VDD  VDD sg13_lv_pmos w=0.5u l=2u
+xsp2  st    vt    sp   VDD sg13_lv_pmos w=0.5u l=2u
+xsp3  sp    st    VSS  VDD sg13_lv_pmos w=0.5u l=0.5u
+xsn1  sn    vt    VSS  VSS sg13_lv_nmos w=0.5u l=2u
+xsn2  st    vt    sn   VSS sg13_lv_nmos w=0.5u l=2u
+xsn3  sn    st    VDD  VSS sg13_lv_nmos w=0.5u l=0.5u
+xdp   DONE  st    VDD  VDD sg13_lv_pmos w=1u l=0.13u
+xdn   DONE  st    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends bias_network
