@@ -37,7 +37,7 @@ characterise:
 	    log=build/signoff/azowellbias.sim.characterise/spec/characterise/$${corner}_temp_$$temp/run.log; \
 	    test -s $$log || { echo "no log for $$corner $$temp"; exit 1; }; \
 	    echo "== $$corner $$temp C"; \
-	    grep -E '^(channel|junction|gidl|gate|min_|s_mv|stack|crossing|cross_over|null)' $$log || exit 1; \
+	    grep -E '^(channel|junction|gidl|gate|min_|s_mv|stack|crossing|cross_over|monitor_null)' $$log || exit 1; \
 	  done; \
 	done
 

@@ -3,7 +3,8 @@
 * Sense unit and stacked unit at the sense array's own size, drains at VSS as
 * in an off logic gate. The components come from the PSP operating-point
 * outputs of the single device: channel (ids), junction (ijd + ijs), GIDL
-* (igidl + igisl) and gate (igd + igs + igb).
+* (igidl + igisl) and gate (igd + igs + igb). The monitor column is twelve
+* single units against sixteen stacked ones (k = 4/3), without the up-bias.
 * ----------------------------------------------------------------------------
 vdd     vdd 0 {vdd}
 vbias   nw  vdd 0
@@ -11,9 +12,9 @@ vsingle da  0 0
 vstack  db  0 0
 
 * devices under test
-xa  da  vdd vdd nw sg13_lv_pmos w=40u l=0.13u ng=8
-xb1 mid vdd vdd nw sg13_lv_pmos w=40u l=0.13u ng=8
-xb2 db  vdd mid nw sg13_lv_pmos w=40u l=0.13u ng=8
+xa  da  vdd vdd nw sg13_lv_pmos w=80u l=0.13u ng=16
+xb1 mid vdd vdd nw sg13_lv_pmos w=80u l=0.13u ng=16
+xb2 db  vdd mid nw sg13_lv_pmos w=80u l=0.13u ng=16
 
 .control
 set num_threads=1
@@ -30,7 +31,7 @@ let gidl     = abs(@n.xa.nsg13_lv_pmos[igidl]) + abs(@n.xa.nsg13_lv_pmos[igisl])
 let gate     = abs(@n.xa.nsg13_lv_pmos[igd]) + abs(@n.xa.nsg13_lv_pmos[igs]) + abs(@n.xa.nsg13_lv_pmos[igb])
 let total    = channel + junction + gidl + gate
 let stack    = abs(i(vsingle)) / abs(i(vstack))
-let monitor  = abs(i(vsingle)) - 1.5 * abs(i(vstack))
+let monitor  = 12 * abs(i(vsingle)) - 16 * abs(i(vstack))
 let bias     = v(nw) - v(vdd)
 
 * minimum, crossing and monitor null
@@ -88,10 +89,10 @@ else
   echo "cross_over_min = $&cross_over_min"
 end
 if knull < 0
-  echo "null_k1p5: none inside 0 to 500 mV"
+  echo "monitor_null: none inside 0 to 500 mV"
 else
-  let null_k1p5_mv = bias[knull] * 1000
-  echo "null_k1p5_mv = $&null_k1p5_mv"
+  let monitor_null_mv = bias[knull] * 1000
+  echo "monitor_null_mv = $&monitor_null_mv"
 end
 .endc
 .end

@@ -11,15 +11,19 @@ xenn  enb  EN   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 * ---- reference fold ---------------------------------------------------------
 * IBIAS (250 nA) lands on four 62.5 nA units; two copy units take 125 nA into
 * ten 12.5 nA PMOS units, so IB_CEIL is exactly half of IBIAS by unit count.
-xn0   IBIAS IBIAS VSS  VSS sg13_lv_nmos w=2u l=4u m=4
-xn1   nf    IBIAS VSS  VSS sg13_lv_nmos w=2u l=4u m=2
+xn0c  IBIAS IBIAS ref  VSS sg13_lv_nmos w=2u l=1u      $ cascode diode, sets the copy's VDS
+xn0   ref   ref   VSS  VSS sg13_lv_nmos w=2u l=4u m=4
+xn1c  nf    IBIAS n1   VSS sg13_lv_nmos w=1u l=1u      $ half of xn0c for the half current
+xn1   n1    ref   VSS  VSS sg13_lv_nmos w=2u l=4u m=2
 xnsw  pg    EN    nf   VSS sg13_lv_nmos w=2u l=0.13u   $ fold switch, off while EN is low
 xp0   pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10
 xpoff pg    EN    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u  $ pulls the mirror rail off
 
-* PMOS cascode gate, one unit into a long diode about 0.55 V below VDD
-xn2   ncb   IBIAS VSS  VSS sg13_lv_nmos w=0.5u l=4u      $ about 16 nA
-xpcb  pcb   pcb   VDD  VDD sg13_lv_pmos w=1u l=10u
+* PMOS cascode gate, two stacked diodes below VDD, so each output keeps about
+* the diode's own VSD across it
+xn2   ncb   ref   VSS  VSS sg13_lv_nmos w=0.5u l=4u      $ about 16 nA
+xpcb1 pcm   pcm   VDD  VDD sg13_lv_pmos w=1u l=4u
+xpcb2 pcb   pcb   pcm  VDD sg13_lv_pmos w=1u l=4u
 xncb  pcb   EN    ncb  VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---- outputs ----------------------------------------------------------------
