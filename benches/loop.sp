@@ -18,8 +18,9 @@ rsupplyio vddio_src VDDIO 1
 ven   en_src 0 pwl(0 0 100u 0 101u {vdd})
 ren   en_src EN 1k
 
-* bias current
-xibias VDD IBIAS VSS ibias_reference
+* bias current, ibias_scale at the ends of its 3 % tolerance
+.param ibias_scale=1
+xibias VDD IBIAS VSS ibias_reference scale={ibias_scale}
 vss   VSS 0 0
 
 * device under test and the well it drives

@@ -5,6 +5,9 @@
 * into channel and junction current. Where either the crossing or the null
 * lies outside the range it is clipped to the range end on its side, so the
 * figure is the distance between where each would put the bias.
+* With junction = 1 a known current is added to every sense drain and to the
+* split unit, standing for extra junction leakage. It equals the unit's
+* channel less junction current at 300 mV, so the crossing moves to 300 mV.
 * ----------------------------------------------------------------------------
 .include ../spice/transimpedance.spice
 .include ibias_reference.spice
@@ -38,15 +41,34 @@ xgate   logic_in monitor_up VDD VSS sg13g2_inv_1
 vunit   unit_d 0 0
 xunit   unit_d VDD VDD VNW sg13_lv_pmos w=80u l=0.13u ng=16
 
+* extra junction current, twelve and sixteen units
+.param junction=0
+vflag   flag 0 {junction}
+iextra_a VNW xsense.sa 0
+iextra_b VNW xsense.sb 0
+
 .control
 set num_threads=1
 save v(VNW) v(VDD) v(monitor_up) v(tia_outp) v(tia_outn) v(tia_inp) v(tia_inn)
-save @n.xunit.nsg13_lv_pmos[ids] @n.xunit.nsg13_lv_pmos[ijd] @n.xunit.nsg13_lv_pmos[ijs]
+save @n.xunit.nsg13_lv_pmos[ids] @n.xunit.nsg13_lv_pmos[ijd] @n.xunit.nsg13_lv_pmos[ijs] v(flag)
+
+* extra current for the junction case
+alter vwell dc=0.3
+op
+let extra = v(flag) * (abs(@n.xunit.nsg13_lv_pmos[ids]) - abs(@n.xunit.nsg13_lv_pmos[ijd]) - abs(@n.xunit.nsg13_lv_pmos[ijs]))
+let extra_a = 12 * extra
+let extra_b = 16 * extra
+alter iextra_a dc=$&extra_a
+alter iextra_b dc=$&extra_b
+let extra_na = extra * 1e9
+echo "extra_na = $&extra_na"
+set extra_value = $&extra
+
 dc vwell 0 0.5 2m
 
 let bias     = v(VNW) - v(VDD)
 let channel  = abs(@n.xunit.nsg13_lv_pmos[ids])
-let junction = abs(@n.xunit.nsg13_lv_pmos[ijd]) + abs(@n.xunit.nsg13_lv_pmos[ijs])
+let junction = abs(@n.xunit.nsg13_lv_pmos[ijd]) + abs(@n.xunit.nsg13_lv_pmos[ijs]) + $extra_value
 let output   = v(tia_outp) - v(tia_outn)
 let decision = v(monitor_up)
 let n = length(bias)

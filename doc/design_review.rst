@@ -1,0 +1,93 @@
+======================================
+azowellbias design review findings
+======================================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The monitor slope was four to six times lower than planned, so comparator offset and hysteresis moved the null by more than 80 mV and gave over 20 mV of ripple.
+     - serious
+     - Signed copies into both transimpedance inputs double the slope to Rf I_A / S. Comparator hysteresis and offset sigma are held to 1 mV each.
+     - ``monitor`` at 70 C with 20 samples (slope printed), ``loop.ripple_mv`` at every corner
+   * - R2
+     - Common-mode input current of about I_A in each feedback resistor drove the transimpedance inputs to VSS when hot.
+     - serious
+     - Each input gets one sunk and one sourced copy, so Rf carries only the difference. Cascode gates sit at VCM.
+     - ``monitor`` and ``startup`` at fast_hot print the input common mode
+   * - R3
+     - The kit may have no crossing, and a k above the stack factor gives a false null.
+     - serious
+     - The sense split was run first. A crossing lies inside the range only at slow_cold and 70 C (495 mV). k = 4/3 gives no false null at 27 and 70 C. The false null at 0 C from gate current is overridden by the up-bias current.
+     - ``make characterise``, ``monitor`` at every corner
+   * - R4
+     - At slow_cold the monitor signal is below the comparator offset, so a first decision down leaves the well at the floor.
+     - serious
+     - A 2 nA up-bias current, copied from IBIAS, is added to array A. It exceeds three sigma of the referred offsets. The logic has no forced direction, because that would send a true floor case to the ceiling.
+     - ``make mismatch-slow-cold`` (20 samples of ``loop``)
+   * - R5
+     - VNW sagged below VDD at enable and at the floor, because a sink cannot source.
+     - serious
+     - The driver keeps a minimum current above the worst well leakage. The zero-bias switch opens only at start-up done.
+     - ``loop.bias_min_mv`` at every corner, ``driver`` at fast_hot and 70 C
+   * - R6
+     - Supplies in the wrong order drove the well out of range.
+     - serious
+     - The driver's own n-well follows the higher of VDDIO and VNW, and its gate defaults to VDDIO unless a valid enable releases it.
+     - ``make sequencing``
+   * - R7
+     - The first approach to the ceiling in fast gear overshot 500 mV.
+     - serious
+     - Fast gear is 4 nA (0.4 mV/us) and the ceiling is lower (see C3).
+     - ``loop.bias_max_mv`` at every corner, ``make mismatch-slow-cold``
+   * - R8
+     - The ceiling comparator inputs sat at its own supply rail.
+     - serious
+     - Both inputs are shifted down to about VDD/2 by matched rppd drops.
+     - ``comparator`` at slow_cold, ``loop.bias_max_mv``
+   * - R9
+     - Start-up glitches were counted as reversals.
+     - moderate
+     - The logic is held clear until start-up done, about 300 us after EN.
+     - ``startup`` (done margin printed); the logic bench is not built yet
+   * - R10
+     - Where junction leakage is flat, leakage at the crossing is not the minimum.
+     - moderate
+     - The split shows 1.006 at the only crossing, so k is not shifted.
+     - ``make characterise``, ``loop.leak_ratio``
+   * - R11
+     - One instance with m = N overstates the W and L spread of an array.
+     - moderate
+     - Sense arrays and their mirrors are repeated instances.
+     - ``monitor`` with 20 samples
+   * - R12
+     - CI time relied on unbudgeted reruns of the whole loop.
+     - moderate
+     - The loop runs 5 ms and faults are aimed at short benches.
+     - CPU time of ``signoff run`` recorded in the README
+   * - C1
+     - With the hold capacitor from the driver gate to VNW, a 100 mV VDDIO rise or VDD fall moves VNW - VDD by about 100 mV.
+     - serious
+     - The bias is held on a capacitor to VDD, and a local loop regulates VNW to it.
+     - ``driver`` prints both supply steps
+   * - C2
+     - With no crossing in the range, a monitor stuck at up passes every row.
+     - serious
+     - A monitor run adds a known current to every sense drain, standing for extra junction leakage, so that a crossing lies inside the range at 70 C.
+     - ``monitor_junction``
+   * - C3
+     - An IBIAS 5 % high with a 465 mV ceiling lets the well reach 510 mV.
+     - serious
+     - IBIAS tolerance is stated as 3 % and the ceiling is 455 mV nominal.
+     - ``loop_ibias_high``
