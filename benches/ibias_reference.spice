@@ -7,7 +7,18 @@
 * scale parameter sets the end of the stated IBIAS tolerance.
 .subckt ibias_reference VDD IBIAS VSS scale=1
 vref  ref   VSS {0.5*scale}
-xr    ref   sense VSS rppd w=0.5u l=3892u
+* eleven units of the ceiling resistors' 181.8 kohm
+xr1  ref  r1  VSS rppd w=0.5u l=358u
+xr2  r1   r2  VSS rppd w=0.5u l=358u
+xr3  r2   r3  VSS rppd w=0.5u l=358u
+xr4  r3   r4  VSS rppd w=0.5u l=358u
+xr5  r4   r5  VSS rppd w=0.5u l=358u
+xr6  r5   r6  VSS rppd w=0.5u l=358u
+xr7  r6   r7  VSS rppd w=0.5u l=358u
+xr8  r7   r8  VSS rppd w=0.5u l=358u
+xr9  r8   r9  VSS rppd w=0.5u l=358u
+xr10 r9   r10 VSS rppd w=0.5u l=358u
+xr11 r10  sense VSS rppd w=0.5u l=358u
 vsense sense VSS 0
 fcopy VDD IBIAS vsense 1
 .ends ibias_reference

@@ -1,6 +1,8 @@
 * loop.sp  whole loop from enable to hold, and reference-device leakage
 * ----------------------------------------------------------------------------
-* Supplies through 1 ohm, EN through 1 kohm with 1 us edges. IBIAS is 0.5 V
+* Supplies ramp up in 10 us from a zero start (uic), because the logic and the
+* level shifters have no unique operating point. EN comes through 1 kohm with
+* a 1 us edge. IBIAS is 0.5 V
 * over a kit rppd, copied into the pin from VDD, so it tracks the ceiling
 * resistors at every corner and counts in the quiescent current.
 * ----------------------------------------------------------------------------
@@ -9,10 +11,8 @@
 .include ibias_reference.spice
 
 * supplies
-vsupply   vdd_src   0 {vdd}
-rsupply   vdd_src   VDD 1
-vsupplyio vddio_src 0 {vddio}
-rsupplyio vddio_src VDDIO 1
+vsupply   VDD   0 pwl(0 0 10u {vdd})
+vsupplyio VDDIO 0 pwl(0 0 10u {vddio})
 
 * enable, 0.1 ms
 ven   en_src 0 pwl(0 0 100u 0 101u {vdd})
@@ -31,7 +31,7 @@ cready READY VSS 5f
 * Reference devices on their own supply. One sits in the driven well, the other
 * in a well ramped slowly from VDD to VDD + 0.5 V during the run, which traces
 * the leakage curve without a second simulation of the loop.
-vref_vdd   ref_vdd    0 {vdd}
+vref_vdd   ref_vdd    0 pwl(0 0 10u {vdd})
 vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 5m 0.5)
 vref_hold  VNW        ref_well 0
 vref_d1    ref_d1     0 0
@@ -43,7 +43,7 @@ xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
 set num_threads=1
 save v(VNW) v(VDD) v(xdut.done) v(READY) i(vsupply) i(vsupplyio)
 save i(vref_d1) i(vref_hold) i(vref_d2) i(vref_ramp)
-tran 1u 5m 0 2u
+tran 1u 5m 0 1u uic
 
 * settled bias and ripple over the hold window
 let bias = v(VNW) - v(VDD)

@@ -8,10 +8,8 @@
 .include well_load.spice
 .include ibias_reference.spice
 
-vsupply   vdd_src   0 pwl(0 0 50u 0 100u {vdd} 400u {vdd} 450u 0 800u 0 850u {vdd})
-rsupply   vdd_src   VDD 1
-vsupplyio vddio_src 0 pwl(0 0 500u 0 550u {vddio})
-rsupplyio vddio_src VDDIO 1
+vsupply   VDD       0 pwl(0 0 50u 0 100u {vdd} 400u {vdd} 450u 0 800u 0 850u {vdd})
+vsupplyio VDDIO     0 pwl(0 0 500u 0 550u {vddio})
 vss       VSS 0 0
 ven       en_src 0 pwl(0 0 200u 0 201u {vdd} 400u {vdd} 450u 0 900u 0 901u {vdd})
 ren       en_src EN 1k
@@ -24,7 +22,7 @@ cready READY VSS 5f
 .control
 set num_threads=1
 save v(VNW) v(VDD) v(VDDIO)
-tran 1u 1.2m 0 2u
+tran 1u 1.2m 0 1u uic
 let bias = v(VNW) - v(VDD)
 meas tran io_off_high max bias from=0 to=400u
 meas tran io_off_low  min bias from=100u to=400u

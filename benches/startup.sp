@@ -1,17 +1,15 @@
 * startup.sp  enable to settled bias network and transimpedance stage
 * ----------------------------------------------------------------------------
-* Whole IP with its well load. EN rises at 0.1 ms through 1 kohm with a 1 us
-* edge. Start-up ends when DONE has risen and both transimpedance outputs
+* Whole IP with its well load, from a zero start with supplies ramped in
+* 10 us. EN rises at 0.1 ms through 1 kohm with a 1 us edge. Start-up ends when DONE has risen and both transimpedance outputs
 * and VCM have stayed within 10 mV of their values at DONE.
 * ----------------------------------------------------------------------------
 .include ../spice/azowellbias.spice
 .include well_load.spice
 .include ibias_reference.spice
 
-vsupply   vdd_src   0 {vdd}
-rsupply   vdd_src   VDD 1
-vsupplyio vddio_src 0 {vddio}
-rsupplyio vddio_src VDDIO 1
+vsupply   VDD   0 pwl(0 0 10u {vdd})
+vsupplyio VDDIO 0 pwl(0 0 10u {vddio})
 vss       VSS 0 0
 ven       en_src 0 pwl(0 0 100u 0 101u {vdd})
 ren       en_src EN 1k
@@ -24,7 +22,7 @@ cready READY VSS 5f
 .control
 set num_threads=1
 save v(VDD) v(xdut.done) v(xdut.tia_outp) v(xdut.tia_outn) v(xdut.vcm) v(VNW)
-tran 1u 0.8m 0 2u
+tran 1u 0.8m 0 1u uic
 
 let half = v(VDD)[0] / 2
 meas tran t_done when v(xdut.done)=$&half rise=1
@@ -33,7 +31,7 @@ meas tran outn_done find v(xdut.tia_outn) at=$&t_done
 meas tran vcm_done find v(xdut.vcm) at=$&t_done
 
 * last excursion of more than 10 mV before DONE
-let before = time < t_done
+let before = time lt t_done
 let drift = before * (abs(v(xdut.tia_outp) - outp_done) + abs(v(xdut.tia_outn) - outn_done) + abs(v(xdut.vcm) - vcm_done))
 meas tran t_settled when drift=0.01 cross=last
 

@@ -1,0 +1,117 @@
+driver: well driver floor, tracking, ceiling shift and supply steps
+* ============================================================================
+* driver.sp   well driver testbench
+* ============================================================================
+.include well_load.spice
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+* VDDIO rises by 100 mV at 2.8 ms and VDD falls by 100 mV at 3.1 ms.
+vdd   vdd   0 pwl(0 {vdd}   3100u {vdd}   3150u {vdd-0.1})
+vddio vddio 0 pwl(0 {vddio} 2800u {vddio} 2850u {vddio+0.1})
+
+* ----------------------------------------------------------------------------
+* Bias currents
+* ----------------------------------------------------------------------------
+* IBIAS is 0.5 V over eleven rppd units (2 Mohm), copied into the pins, so
+* that IBN and IBC track the sheet resistance as they do on chip.
+vref  rtop 0 0.5
+xref1  rtop r1   0 rppd w=0.5u l=358u
+xref2  r1   r2   0 rppd w=0.5u l=358u
+xref3  r2   r3   0 rppd w=0.5u l=358u
+xref4  r3   r4   0 rppd w=0.5u l=358u
+xref5  r4   r5   0 rppd w=0.5u l=358u
+xref6  r5   r6   0 rppd w=0.5u l=358u
+xref7  r6   r7   0 rppd w=0.5u l=358u
+xref8  r7   r8   0 rppd w=0.5u l=358u
+xref9  r8   r9   0 rppd w=0.5u l=358u
+xref10 r9   r10  0 rppd w=0.5u l=358u
+xref11 r10  rbot 0 rppd w=0.5u l=358u
+vsense rbot 0 0
+fibn  vdd ibn vsense 0.4
+fibc  vdd ibc vsense 0.5
+
+* ----------------------------------------------------------------------------
+* Logic inputs and hold voltage
+* ----------------------------------------------------------------------------
+ven   ensrc  0 pwl(0 0 10u 0 10.1u {vdd})
+ren   ensrc  en 10k
+vrel  relsrc 0 pwl(0 0 50u 0 50.1u {vdd})
+rrel  relsrc rel 10k
+
+* VHOLD offset above VDD: floor, ramp to 250 mV, 20 mV step, ramp to 455 mV
+vhold vhsrc vdd pwl(0 0 700u 0 1325u 0.25 1700u 0.25 1701u 0.27 2000u 0.27 2462u 0.455)
+rhold vhsrc vhold 100k
+
+* ----------------------------------------------------------------------------
+* Device under test and load
+* ----------------------------------------------------------------------------
+xdut  vnw vhold en rel ceilp ceiln floor ibn ibc vdd vddio 0 well_driver
+xload  vnw vdd 0 well_load
+* ceiling comparator gates and the logic input on FLOOR
+cceilp ceilp 0 20f
+cceiln ceiln 0 20f
+cfloor floor 0 5f
+
+.control
+set num_threads=1
+save v(vnw) v(vdd) v(vhold) v(floor) v(ceilp) v(ceiln) i(vdd) i(vddio)
+tran 0.5u 3500u
+let bias = v(vnw) - v(vdd)
+let gap = v(ceilp) - v(ceiln)
+
+* floor
+meas tran floor_v avg bias from=600u to=700u
+meas tran floor_flag_v find v(floor) at=690u
+
+* 20 mV step
+meas tran track_v0 avg bias from=1650u to=1700u
+meas tran track_v1 avg bias from=1950u to=2000u
+let lev10 = track_v0 + 0.1*(track_v1 - track_v0)
+let lev90 = track_v0 + 0.9*(track_v1 - track_v0)
+meas tran t10 when bias=lev10 rise=1 from=1700u to=2000u
+meas tran t90 when bias=lev90 rise=1 from=1700u to=2000u
+meas tran track_max max bias from=1700u to=2000u
+
+* ceiling shift, referred to VNW = VDD + 455 mV, and quiescent current
+* The VDD figure includes IBN and IBC, and goes negative because the sink
+* returns its 500 nA into VDD.
+meas tran ceil_bias avg bias from=2700u to=2800u
+meas tran ceil_gap_v avg gap from=2700u to=2800u
+meas tran idd avg i(vdd) from=2700u to=2800u
+meas tran iddio avg i(vddio) from=2700u to=2800u
+
+* supply steps
+meas tran io_max max bias from=2800u to=3100u
+meas tran io_min min bias from=2800u to=3100u
+meas tran vdd_ref avg bias from=3050u to=3100u
+meas tran vdd_max max bias from=3100u to=3500u
+meas tran vdd_min min bias from=3100u to=3500u
+
+let floor_mv = floor_v*1e3
+let floor_flag = floor_flag_v
+let track_us = (t90 - t10)*1e6
+let overshoot_mv = (track_max - track_v1)*1e3
+let ceil_gap_mv = (ceil_gap_v - (ceil_bias - 0.455))*1e3
+let iq_drv_vdd_ua = -idd*1e6
+let iq_drv_vddio_ua = -iddio*1e6
+let io_up = abs(io_max - ceil_bias)
+let io_dn = abs(io_min - ceil_bias)
+let vddio_step_mv = 1e3*(io_up > io_dn ? io_up : io_dn)
+let vd_up = abs(vdd_max - vdd_ref)
+let vd_dn = abs(vdd_min - vdd_ref)
+let vdd_step_mv = 1e3*(vd_up > vd_dn ? vd_up : vd_dn)
+let step_mv = (track_v1 - track_v0)*1e3
+echo "floor_mv = $&floor_mv"
+echo "floor_flag = $&floor_flag"
+echo "track_us = $&track_us"
+echo "overshoot_mv = $&overshoot_mv"
+echo "ceil_gap_mv = $&ceil_gap_mv"
+echo "vddio_step_mv = $&vddio_step_mv"
+echo "vdd_step_mv = $&vdd_step_mv"
+echo "iq_drv_vdd_ua = $&iq_drv_vdd_ua"
+echo "iq_drv_vddio_ua = $&iq_drv_vddio_ua"
+echo "info: step $&step_mv mV, bias at ceiling check $&ceil_bias V"
+.endc
+.end
