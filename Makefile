@@ -6,7 +6,7 @@ CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all logic loop characterise test signoff clean
+.PHONY: all logic loop characterise sequencing mismatch-slow-cold test signoff check clean
 
 # Whole loop at the typical corner, with its figures
 all: logic loop
@@ -41,12 +41,37 @@ characterise:
 	  done; \
 	done
 
+# Supplies in the wrong order, EN low and high (design review R6)
+sequencing: logic
+	signoff sim $(CONFIG) sequencing --corner typ
+	signoff sim $(CONFIG) sequencing --corner slow_cold
+	signoff sim $(CONFIG) sequencing --corner fast_hot
+
+# Twenty fixed-seed mismatch samples of the whole loop at slow_cold, where the
+# monitor signal is smallest (design review R4 and R7)
+mismatch-slow-cold: logic
+	signoff sim $(CONFIG) loop --corner slow_cold --samples 20
+
 # ---- tests and sign-off -----------------------------------------------------
 test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: logic
 	signoff run $(CONFIG)
+
+# Every configuration in signoff/, then the measurement tests. Only a last
+# line of SIGNOFF PASS is signed off; OPEN passes here while its misses are
+# all on signoff/pending, which is printed first.
+check: logic
+	@echo "== signoff/pending"; cat signoff/pending
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  log=build/$$(basename $$config .toml).signoff.log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config > $$log 2>&1; code=$$?; cat $$log; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' && test $$code -eq 0 || status=1; \
+	done; \
+	$(PYTHON) -m pytest -q tests || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

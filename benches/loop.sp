@@ -52,13 +52,13 @@ meas tran bias_final avg bias from=4m to=5m
 meas tran bias_high max bias from=4m to=5m
 meas tran bias_low min bias from=4m to=5m
 meas tran bias_peak max bias from=100u to=5m
-meas tran t_release when v(xdut.done)=$&half rise=1
+meas tran t_release when v(xdut.done)=$&half rise=1 td=100u
 meas tran bias_floor min bias from=t_release to=5m
 let error = abs(bias - bias_final)
 meas tran t_last when error=0.02 cross=last
 meas tran iq_vdd avg i(vsupply) from=4m to=5m
 meas tran iq_vddio avg i(vsupplyio) from=4m to=5m
-meas tran ready_at when v(READY)=$&half rise=1
+meas tran ready_at when v(READY)=$&half rise=1 td=100u
 
 let ripple_mv = (bias_high - bias_low) * 1000
 let bias_max_mv = bias_peak * 1000

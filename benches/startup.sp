@@ -25,7 +25,7 @@ save v(VDD) v(xdut.done) v(xdut.tia_outp) v(xdut.tia_outn) v(xdut.vcm) v(VNW)
 tran 1u 0.8m 0 1u uic
 
 let half = v(VDD)[0] / 2
-meas tran t_done when v(xdut.done)=$&half rise=1
+meas tran t_done when v(xdut.done)=$&half rise=1 td=100u
 meas tran outp_done find v(xdut.tia_outp) at=$&t_done
 meas tran outn_done find v(xdut.tia_outn) at=$&t_done
 meas tran vcm_done find v(xdut.vcm) at=$&t_done

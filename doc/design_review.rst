@@ -80,14 +80,14 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - With the hold capacitor from the driver gate to VNW, a 100 mV VDDIO rise or VDD fall moves VNW - VDD by about 100 mV.
      - serious
      - The bias is held on a capacitor to VDD, and a local loop regulates VNW to it.
-     - ``driver`` prints both supply steps
+     - rows ``driver_vdd_step`` and ``driver_vddio_step`` (bench ``driver``) at every corner
    * - C2
      - With no crossing in the range, a monitor stuck at up passes every row.
      - serious
      - A monitor run adds a known current to every sense drain, standing for extra junction leakage, so that a crossing lies inside the range at 70 C.
-     - ``monitor_junction``
+     - row ``null_error_junction`` (``monitor`` with ``junction = 1``) at every corner; still missed at typ and fast_hot
    * - C3
      - An IBIAS 5 % high with a 465 mV ceiling lets the well reach 510 mV.
      - serious
      - IBIAS tolerance is stated as 3 % and the ceiling is 455 mV nominal.
-     - ``loop_ibias_high``
+     - rows ``bias_ceiling_ibias_high`` and ``leakage_ratio_ibias_low`` (``loop`` with IBIAS 3 % high and low)

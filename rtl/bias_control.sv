@@ -42,6 +42,9 @@ module bias_control (
     assign pump_up = direction;
     assign pump_on = run;
     assign fast    = ~slow;
-    assign ready   = run & (slow | at_floor);
+
+    // The driver also rests at its floor at release, so the floor only counts
+    // while the loop asks to go down.
+    assign ready   = run & (slow | (at_floor & ~direction));
 
 endmodule

@@ -60,10 +60,10 @@ xrst  vt    enb   VSS  VSS sg13_lv_nmos w=1u l=0.13u      $ clears the ramp whil
 * Schmitt trigger, long devices to limit the crowbar current on the slow ramp
 xsp1  sp    vt    VDD  VDD sg13_lv_pmos w=0.5u l=2u
 xsp2  st    vt    sp   VDD sg13_lv_pmos w=0.5u l=2u
-xsp3  sp    st    VSS  VDD sg13_lv_pmos w=0.5u l=0.5u
+xsp3  sp    st    VSS  VDD sg13_lv_pmos w=0.5u l=2u    $ weak feedback, a hard snap stalled the solver
 xsn1  sn    vt    VSS  VSS sg13_lv_nmos w=0.5u l=2u
 xsn2  st    vt    sn   VSS sg13_lv_nmos w=0.5u l=2u
-xsn3  sn    st    VDD  VSS sg13_lv_nmos w=0.5u l=0.5u
+xsn3  sn    st    VDD  VSS sg13_lv_nmos w=0.5u l=2u
 xdp   DONE  st    VDD  VDD sg13_lv_pmos w=1u l=0.13u
 xdn   DONE  st    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends bias_network

@@ -28,4 +28,63 @@ k cannot be kept below half of the lowest stack factor, as the plan asked, becau
 
 ## 3 Sense array and mirrors
 
-Sense drains sit on the NMOS mirror diodes at 0.05 to 0.15 V. Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current (448 nA against 1241 nA). Tying the cascode gates to VCM fixed it: the copies now follow the ideal difference within a few percent at typ and fast_hot (open-loop check at 70 C, `signoff sim` of a scratch deck).
+Sense drains sit on the NMOS mirror diodes at 0.05 to 0.15 V. Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current (448 nA against 1241 nA). Tying the cascode gates to VCM fixed it. In an open-loop check at 70 C with the inputs held at VDD/2 (a deck that was not kept), the copies followed twelve single units less sixteen stacked ones within a few percent at typ and fast_hot, plus the 2 nA up-bias.
+
+With a known extra junction current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the null lies 58 mV above the crossing at slow_cold, 158 mV at typ and 180 mV at fast_hot (`signoff sim ... monitor --at temp=70 --at junction=1 --samples 0`, run of 2026-12-22). k = 4/3 is the equal-current ratio for the stacked channel factor of slow_cold, but the factor is 3.1 to 3.8 at typ and fast_hot, where k would need to be 1.5 to 1.6. A k of 3/2 would put the null at slow_cold and 70 C 90 mV below the only natural crossing, so it would fail the specification's null-error row, which k = 4/3 meets (32 mV). The junction case stays a listed miss. A stack of three devices in array B would raise and flatten the stack factor, so one k would serve every corner. That change and the trimmed null are left for later work.
+
+## 4 Bias network
+
+The IBIAS fold first ran 25 % high (157 nA where 125 nA was due). The IBIAS diode sits at only 0.18 V in this kit, and the copy device had 0.77 V across it, so drain-induced barrier lowering raised its current even at L = 4 um. The PMOS outputs had only 60 mV across them under a single-diode cascode bias. The fold is now a cascoded mirror whose cascode diode sets the copy's VDS, and the PMOS cascode gate comes from two stacked diodes. IB_CEIL is then within 1 % of half of IBIAS at typ and slow_cold.
+
+## 5 Comparator
+
+The failures below were met while the comparator was designed, with their fixes.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| OUT glitched at every decision | drain switches on the high-impedance output node coupled their gate edges | switching moved off that node |
+| Delay 5.1 us and gain loss at fast_hot | large load replica as gain device; NMOS load diode at 0.04 V | small gain device, 0.5/60 um loads in moderate inversion |
+| Chatter (six edges on one slow triangle) | hysteresis device gated by INP kicked the input near mid-rail | a bias-derived current steered into the load nodes |
+| No decision at fast_hot | NMOS steering joined both load nodes at mid-rail, a stable state with 26 uA | PMOS steering pair with separate drains |
+| Hysteresis 0.28 to 0.99 mV over corners | narrow 0.15 um source tracked the tail poorly | 1 um wide, 250 um long source |
+| Offset 1.4 mV at fast_hot, then 6.3 us delay at slow_cold | gain stage tripped 12 mV below the diode voltage; a short clamp then clamped too high | replica-biased gain-stage load and a 0.5/0.5 um clamp |
+
+## 6 OTA and transimpedance stage
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Only 51 dB of gain at fast_hot | a single lv NMOS loses about 0.4 of its current per volt of drain swing even at L = 20 um | 8/4 um device stacked over a 1/20 um one |
+| Outputs latched at VDD | with the outputs at VDD the inputs follow through Rf and turn the PMOS pair off | two small devices with gates at VCM carry the tail into both first-stage nodes |
+| Common-mode loop gain of 0.4 dB | CMFB shared the input tail, and the input common mode follows the outputs through Rf | a separate CMFB tail |
+
+The transimpedance gain follows rhigh: 2.71, 4.00 and 5.31 Mohm at fast_hot, typ and slow_cold.
+
+## 7 Charge pump and well driver
+
+The plan held the bias on a capacitor from the driver gate to VNW. With it, a 100 mV VDDIO rise or VDD fall within the supply ranges moves VNW - VDD by about 100 mV. The bias is now held on 10 pF to VDD, and a local PI loop regulates VNW to it through a 1:60 hv PMOS mirror from VDDIO, with a 500 nA sink into VDD. The driver always carries 200 nA, so VNW rests 12 to 19 mV above VDD at the floor.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Mirror ratios 3 % to 45 % off | weak-inversion lv NMOS at L = 10 um changes its current by about 50 % between 0.1 and 1.2 V | hv NMOS units scaled by count or length |
+| No floor at fast_hot, VNW 43 mV up | lv NMOS copies of the sum node leak nA at 70 C with their gates near 0 V | those copies moved to hv NMOS |
+| VNW lagged a 100 mV VDD fall by 36 mV | the proportional path was too weak to cut the driver to its minimum | 1:60 mirror, 40 nA tail and a 2 pF integrator; lag now 13 mV |
+| Ceiling shift mismatch sigma 14 mV | weak-inversion sinks mismatch by about 2 % | four rppd units of degeneration per branch; sigma 3.8 mV |
+| Pump up and down mismatch up to 8.9 % over five samples | 8 um2 PMOS mirror | 32 um2 mirror; 4.7 % |
+| Pump bench slow and wrong | a second pump on a floating capacitor broke every operating point | one pump with a link raised to 1e15 ohm before the last transient |
+
+## 8 Whole loop
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| No operating point of the whole circuit | the flip-flops, level shifters and well switch have more than one solution, and the fallback transient failed | every whole-circuit bench starts from zero (uic) with the supplies ramped in 10 us |
+| Timestep too small within 26 us | 1 ohm in series with each supply made a stiff node with no capacitance | supplies driven directly |
+| Timestep too small at 25 us in the loop bench | the reference devices' supply was not ramped, so their sources forward-biased the well from t = 0 | reference supply ramped with VDD |
+| Flip-flop state changing with no clock edge, and timestep too small at comparator edges | second-order gear with 1 us steps jumped latch nodes to the other state during the fast edges | first-order gear (maxord = 1) and 2 fF on every node (cshunt) |
+| READY high for 50 us right after DONE | the driver sits at its minimum current at release, so FLOOR was high before the pump had moved | the floor counts for READY only while the loop asks to go down |
+| Timestep too small at slow_cold when DONE rose | the start-up Schmitt trigger snapped too hard for the solver | feedback devices of the Schmitt trigger lengthened from 0.5 to 2 um |
+
+The loop at typ runs 10.5 minutes of CPU for 5 ms (`signoff sim signoff/azowellbias.toml loop --corner typ`, run of 2026-12-22), above the 6 minute budget. Steps of 2 us, or reltol = 1e-3, fail with timestep too small at the first ceiling decision.
+
+## 9 Supply sequencing
+
+`make sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0. At typ (run of 2026-12-22) VNW never rose above VDD while VDDIO was off, but it fell 243 mV below VDD, because the zero-bias switch is driven from the VDDIO side and cannot close. With VDD at 0 and VDDIO up, VNW stayed at 0.49 V, so the driver stayed off. slow_cold and fast_hot have not been run.

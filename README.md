@@ -1,0 +1,66 @@
+# azowellbias
+
+azowellbias is an adaptive n-well bias generator for the always-on domain of a low-power radio on IHP SG13G2. It drives the n-well of its own sense devices and of the radio's retained logic (VNW) between VDD and VDD + 0.5 V, to the reverse bias of least leakage. A leakage-component monitor compares an array of single off sg13_lv PMOS devices with an array of stacked off pairs in the driven well. A fully differential transimpedance stage and a hysteretic comparator turn the difference into a direction, and asynchronous standard-cell logic steers a current-starved charge pump. The pump sets a hold voltage on a capacitor to VDD, and an sg13_hv PMOS driver from VDDIO regulates VNW to it. A second comparator stops the well at a ceiling of VDD + 455 mV, where the kit's devices leak least at nearly every corner. No clock and no trim are used.
+
+## 1 Block diagram
+
+```
+            VDD  VDDIO                                   EN    IBIAS
+             |     |                                      |      |
+   +---------+-----+--------------------------------------+------+------+
+   | bias_network: IBIAS mirrors, VCM, up-bias, start-up done (DONE)     |
+   +---+------------+----------------+---------------+------------+-----+
+       |            |                |               |            |
+ VNW->sense_array->transimpedance->comparator->bias_control->charge_pump
+  ^   12 single,    ota + 2 x 2 Mohm  (monitor)   std cells,       |
+  |   16 stacked    rhigh, cap_cmim               no clock         v
+  |   (k = 4/3)                      comparator <- ceil_p/n      vhold
+  |                                  (ceiling)       |             |
+  +------------------------------------------------ well_driver <--+
+                                     10 pF hold to VDD, PI regulator,
+                                     1:60 hv PMOS from VDDIO, 500 nA sink,
+                                     zero-bias switch, ceiling shift, FLOOR
+```
+
+## 2 Ports
+
+The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
+
+| Port | Type | Range | Function |
+|---|---|---|---|
+| VDD | supply | 1.08 to 1.32 V | core supply |
+| VDDIO | supply | 3.0 to 3.6 V | supply of the well driver and the pump output |
+| VSS | ground | 0 V | ground and substrate |
+| EN | input | 0 or VDD | high runs the loop, low holds VNW at VDD |
+| IBIAS | current input | 250 nA sunk, 3 % tolerance | must track the kit's rppd sheet resistance, because the ceiling is IBIAS times an rppd resistor |
+| VNW | output | VDD to VDD + 0.5 V | well bias |
+| READY | output | 0 or VDD | high once the loop holds its bias, or rests at the floor |
+
+## 3 Results
+
+The table gives the typical-corner figures of the specification's rows. Every figure is from the schematic (no block is drawn yet) and names the run that made it.
+
+RESULTS_TABLE
+
+Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
+
+## 4 Use
+
+The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, Yosys with read_slang, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make` | synthesises the logic to a standard-cell SPICE netlist and runs the whole loop at the typical corner, printing its figures |
+| `make check` | runs `signoff run` on each configuration in `signoff/` and the pytest tests; this is what CI runs |
+| `make characterise` | splits a sense unit into channel, junction, GIDL and gate current at 0, 27 and 70 C at every corner |
+
+## 5 Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block, the top level, and the generated logic netlist |
+| `benches/` | ngspice testbenches, the well load and the IBIAS reference |
+| `rtl/`, `flow/` | the control logic, its Yosys script and the netlist writer |
+| `signoff/` | the locked limits, the configuration and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest tests of the netlist writer, with their cases |
