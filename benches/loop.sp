@@ -47,7 +47,7 @@ tran 1u 5m 0 1u uic
 
 * settled bias and ripple over the hold window
 let bias = v(VNW) - v(VDD)
-let half = v(VDD)[0] / 2
+let half = vecmax(v(VDD)) / 2
 meas tran bias_final avg bias from=4m to=5m
 meas tran bias_high max bias from=4m to=5m
 meas tran bias_low min bias from=4m to=5m

@@ -22,9 +22,9 @@ cready READY VSS 5f
 .control
 set num_threads=1
 save v(VDD) v(xdut.done) v(xdut.tia_outp) v(xdut.tia_outn) v(xdut.vcm) v(VNW)
-tran 1u 0.8m 0 1u uic
+tran 1u 0.6m 0 1u uic
 
-let half = v(VDD)[0] / 2
+let half = vecmax(v(VDD)) / 2
 meas tran t_done when v(xdut.done)=$&half rise=1 td=100u
 meas tran outp_done find v(xdut.tia_outp) at=$&t_done
 meas tran outn_done find v(xdut.tia_outn) at=$&t_done

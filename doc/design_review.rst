@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - At slow_cold the monitor signal is below the comparator offset, so a first decision down leaves the well at the floor.
      - serious
      - A 2 nA up-bias current, copied from IBIAS, is added to array A. It exceeds three sigma of the referred offsets. The logic has no forced direction, because that would send a true floor case to the ceiling.
-     - ``make mismatch-slow-cold`` (20 samples of ``loop``)
+     - ``make mismatch-slow-cold`` (20 samples of ``loop``), not run yet, because the nominal loop at slow_cold does not yet finish
    * - R5
      - VNW sagged below VDD at enable and at the floor, because a sink cannot source.
      - serious
@@ -45,12 +45,12 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - Supplies in the wrong order drove the well out of range.
      - serious
      - The driver's own n-well follows the higher of VDDIO and VNW, and its gate defaults to VDDIO unless a valid enable releases it.
-     - ``make sequencing``
+     - ``make sequencing``, run at typ (VNW stays under VDD + 0.5 V, and falls 243 mV below VDD while VDDIO is off)
    * - R7
      - The first approach to the ceiling in fast gear overshot 500 mV.
      - serious
      - Fast gear is 4 nA (0.4 mV/us) and the ceiling is lower (see C3).
-     - ``loop.bias_max_mv`` at every corner, ``make mismatch-slow-cold``
+     - ``loop.bias_max_mv`` at every corner and with IBIAS 3 % high, ``make mismatch-slow-cold``
    * - R8
      - The ceiling comparator inputs sat at its own supply rail.
      - serious
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - R9
      - Start-up glitches were counted as reversals.
      - moderate
-     - The logic is held clear until start-up done, about 300 us after EN.
+     - The logic is held clear until start-up done, about 300 us after EN. READY counts the floor only while the loop asks to go down, because the driver also rests at its floor at release.
      - ``startup`` (done margin printed); the logic bench is not built yet
    * - R10
      - Where junction leakage is flat, leakage at the crossing is not the minimum.

@@ -38,9 +38,27 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 ## 3 Results
 
-The table gives the typical-corner figures of the specification's rows. Every figure is from the schematic (no block is drawn yet) and names the run that made it.
+The table gives the figures of the specification's rows. Every figure is from the schematic, because no block is drawn yet.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/azowellbias.toml` on this machine on 2026-12-22 at 18:13 UTC (12.6 minutes of wall time on 8 cores). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C) and, where given, at fast_hot (ff, 1.32 V, 3.6 V, 70 C). slow_cold does not yet finish (see `signoff/pending`).
+
+| Row | Limit | typ | fast_hot | slow_cold | Source |
+|---|---|---|---|---|---|
+| Settled leakage over its minimum | at most 1.5 | 1.119 | 1.116 | not finished | schematic, `loop` |
+| Settled bias above VDD | none | 456.6 mV | 463.5 mV | not finished | schematic, `loop` |
+| Highest bias above VDD | at most 500 mV | 462.9 mV | 470.3 mV | not finished | schematic, `loop` |
+| Lowest bias above VDD after release | at least 0 mV | 14.4 mV | 3.9 mV | not finished | schematic, `loop` |
+| Settling to 20 mV | at most 5 ms | 1.34 ms | 1.10 ms | not finished | schematic, `loop` |
+| Ripple while holding | at most 20 mV | 4.07 mV | 4.32 mV | not finished | schematic, `loop` |
+| Quiescent current, both supplies | at most 8 uA (typ only) | 3.12 uA | | | schematic, `loop` |
+| Highest bias with IBIAS 3 % high | at most 500 mV | 476.7 mV | | | schematic, `loop` |
+| Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.166 | | | schematic, `loop` |
+| Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 0 mV (no crossing) | 88 mV (missed) | schematic, `monitor` |
+| OTA phase margin, differential loop | at least 55 deg | 74.0 deg | 64.7 deg | 83.9 deg | schematic, `ota_loop` |
+| OTA phase margin, common-mode loop | at least 45 deg | 70.5 deg | 72.4 deg | 69.0 deg | schematic, `ota_loop` |
+| Start-up, EN to settled bias and DONE | at most 500 us | 281.6 us | 243.5 us | 320.6 us | schematic, `startup` |
+
+The whole-loop transient of 5 ms takes 10.5 minutes of CPU at typ (`signoff sim signoff/azowellbias.toml loop --corner typ`) and 12 minutes at fast_hot (the sign-off deck run directly in ngspice), above the plan's budget of 6 minutes (first-order gear with 1 us steps, which the loop needs to converge). The slow_cold start-up figure is from `signoff sim signoff/azowellbias.toml startup --corner slow_cold` after the start-up bench was shortened to 0.6 ms. The stretch rows are met at typ (leakage ratio 1.119 against 1.2, quiescent current 3.12 uA against 5 uA). No row of the model or of the logic's flow is measured yet.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 

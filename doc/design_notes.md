@@ -81,7 +81,11 @@ The plan held the bias on a capacitor from the driver gate to VNW. With it, a 10
 | Timestep too small at 25 us in the loop bench | the reference devices' supply was not ramped, so their sources forward-biased the well from t = 0 | reference supply ramped with VDD |
 | Flip-flop state changing with no clock edge, and timestep too small at comparator edges | second-order gear with 1 us steps jumped latch nodes to the other state during the fast edges | first-order gear (maxord = 1) and 2 fF on every node (cshunt) |
 | READY high for 50 us right after DONE | the driver sits at its minimum current at release, so FLOOR was high before the pump had moved | the floor counts for READY only while the loop asks to go down |
-| Timestep too small at slow_cold when DONE rose | the start-up Schmitt trigger snapped too hard for the solver | feedback devices of the Schmitt trigger lengthened from 0.5 to 2 um |
+| Timestep too small at slow_cold when DONE rose | the start-up Schmitt trigger snapped too hard for the solver | feedback devices of the Schmitt trigger lengthened from 0.5 to 2 um; this passed in a 0.7 ms run, but the whole 5 ms loop at slow_cold still stops near 0.41 ms |
+| READY and release times read as 0.108 ms | the threshold was half of VDD at t = 0, which is 0 V because the supplies ramp from zero | threshold taken from the highest VDD of the run |
+| Start-up bench at slow_cold stopped at 0.79 ms | it ran on into the loop's ramp, where slow_cold still fails | bench ends at 0.6 ms, past the 500 us limit |
+
+At slow_cold the loop still stops with timestep too small, near 0.41 ms in the sign-off run and at 0.79 ms in an earlier run, while the bias ramps up through 120 mV. With 10 fF on every node it passes that point, at 1.7 times the run time, but it was not run to the end. A trace of that run shows a second fault: the monitor reads down at zero bias before the release, so the loop starts at the floor with READY high, and turns up 10 us later. Both stay open.
 
 The loop at typ runs 10.5 minutes of CPU for 5 ms (`signoff sim signoff/azowellbias.toml loop --corner typ`, run of 2026-12-22), above the 6 minute budget. Steps of 2 us, or reltol = 1e-3, fail with timestep too small at the first ceiling decision.
 
