@@ -2,9 +2,9 @@
 * ----------------------------------------------------------------------------
 * Supplies ramp up in 10 us from a zero start (uic), because the logic and the
 * level shifters have no unique operating point. EN comes through 1 kohm with
-* a 1 us edge. IBIAS is 0.5 V
-* over a kit rppd, copied into the pin from VDD, so it tracks the ceiling
-* resistors at every corner and counts in the quiescent current.
+* a 1 us edge. IBIAS is 0.5 V over a kit rppd, copied into the pin from VDD,
+* so it tracks the ceiling resistors at every corner and counts in the
+* quiescent current.
 * ----------------------------------------------------------------------------
 .include ../spice/azowellbias.spice
 .include well_load.spice
