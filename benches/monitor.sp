@@ -44,7 +44,7 @@ xunit   unit_d VDD VDD VNW sg13_lv_pmos w=80u l=0.13u ng=16
 * extra junction current, twelve and sixteen units
 .param junction=0
 vflag   flag 0 {junction}
-iextra_a VNW xsense.sa 0
+iextra_a VNW iup 0
 iextra_b VNW xsense.sb 0
 
 .control

@@ -40,7 +40,14 @@ xo5   o5    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8      $ 100 nA
 xc5   IB_DRV      pcb o5  VDD sg13_lv_pmos w=4u l=0.5u
 xo6   o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10     $ 125 nA, half of IBIAS
 xc6   IB_CEIL     pcb o6  VDD sg13_lv_pmos w=4u l=0.5u
-xo8   o8    pg    VDD  VDD sg13_lv_pmos w=0.5u l=6.4u      $ about 2 nA up-bias
+* Up-bias, six units in series for about 2 nA. A narrow copy does not track
+* the unit in weak inversion.
+xo8a  o8a   pg    VDD  VDD sg13_lv_pmos w=2u l=4u
+xo8b  o8b   pg    o8a  VDD sg13_lv_pmos w=2u l=4u
+xo8c  o8c   pg    o8b  VDD sg13_lv_pmos w=2u l=4u
+xo8d  o8d   pg    o8c  VDD sg13_lv_pmos w=2u l=4u
+xo8e  o8e   pg    o8d  VDD sg13_lv_pmos w=2u l=4u
+xo8   o8    pg    o8e  VDD sg13_lv_pmos w=2u l=4u
 xc8   IUP         pcb o8  VDD sg13_lv_pmos w=4u l=0.5u
 
 * ---- common-mode reference --------------------------------------------------

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * sense_array.spice  leakage sense arrays and signed current copies
 * ----------------------------------------------------------------------------
-.subckt sense_array VNW INP INN IUP VCM VDD VSS
+.subckt sense_array VNW INP INN SA VCM VDD VSS
 
 * ---- array A: single off devices -------------------------------------------
 * One unit is the reference device, 80 um in 16 fingers at the kit's 0.13 um
@@ -66,7 +66,8 @@ xbb16 sb    VDD mid16 VNW sg13_lv_pmos w=80u l=0.13u ng=16
 * ---- NMOS mirrors -----------------------------------------------------------
 * Input diodes sit straight on the sense drains to keep them low (0.2 to 0.4 V).
 * Each mirror device is eight repeated 2/2 um instances, because the kit draws
-* W and L offsets once an instance. IUP joins array A at its diode.
+* W and L offsets once an instance. The port SA is array A's diode node, where
+* the up-bias current from bias_network joins.
 xnad1 sa  sa  VSS VSS sg13_lv_nmos w=2u l=2u
 xnad2 sa  sa  VSS VSS sg13_lv_nmos w=2u l=2u
 xnad3 sa  sa  VSS VSS sg13_lv_nmos w=2u l=2u
