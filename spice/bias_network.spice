@@ -64,13 +64,13 @@ xo9   vt    pg    VDD  VDD sg13_lv_pmos w=2u l=4u          $ 12.5 nA
 xct   vt    VSS   cap_cmim w=58u l=58u                    $ 5 pF
 xrst  vt    enb   VSS  VSS sg13_lv_nmos w=1u l=0.13u      $ clears the ramp while EN is low
 
-* Schmitt trigger, long devices to limit the crowbar current on the slow ramp
+* Threshold inverter, two long devices in series a side to limit the crowbar
+* current on the slow ramp. It has no hysteresis, because the ramp only rises
+* and a regenerative snap at these currents ended the loop run at slow_cold.
 xsp1  sp    vt    VDD  VDD sg13_lv_pmos w=0.5u l=2u
 xsp2  st    vt    sp   VDD sg13_lv_pmos w=0.5u l=2u
-xsp3  sp    st    VSS  VDD sg13_lv_pmos w=0.5u l=2u    $ weak feedback, a hard snap stalled the solver
 xsn1  sn    vt    VSS  VSS sg13_lv_nmos w=0.5u l=2u
 xsn2  st    vt    sn   VSS sg13_lv_nmos w=0.5u l=2u
-xsn3  sn    st    VDD  VSS sg13_lv_nmos w=0.5u l=2u
 xdp   DONE  st    VDD  VDD sg13_lv_pmos w=1u l=0.13u
 xdn   DONE  st    VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends bias_network
