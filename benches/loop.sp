@@ -29,10 +29,11 @@ xload VNW VDD VSS well_load
 cready READY VSS 5f
 
 * Reference devices on their own supply. One sits in the driven well, the other
-* in a well ramped slowly from VDD to VDD + 0.5 V during the run, which traces
-* the leakage curve without a second simulation of the loop.
+* in a well ramped from VDD to VDD + 0.5 V and back during the run, which traces
+* the leakage curve without a second simulation of the loop. The two branches
+* are averaged at equal bias, so the ramp's displacement current cancels.
 vref_vdd   ref_vdd    0 pwl(0 0 10u {vdd})
-vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 5m 0.5)
+vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 2.6m 0.5 5m 0)
 vref_hold  VNW        ref_well 0
 vref_d1    ref_d1     0 0
 vref_d2    ref_d2     0 0
@@ -78,10 +79,26 @@ echo "release_ms = $&release_ms"
 echo "ready_ms = $&ready_ms"
 
 * reference-device leakage, drain plus well current
+* The swept device's currents stay signed, so that the displacement current,
+* which changes sign with the ramp, cancels between the branches.
 let leak_hold = abs(i(vref_d1)) + abs(i(vref_hold))
-let leak_sweep = abs(i(vref_d2)) + abs(i(vref_ramp))
+let leak_sweep = i(vref_d2) - i(vref_ramp)
 meas tran leak_settled avg leak_hold from=4m to=5m
-meas tran leak_min min leak_sweep from=200u to=5m
+
+* branches meet at equal bias where t_up + t_down = 5.2 ms; 10 us is 2 mV of bias
+let k = 0
+let leak_min = 1
+while k <= 240
+  let t_up = 200u + k * 10u
+  let t_down = 5.2m - t_up
+  meas tran leak_up find leak_sweep at=$&t_up
+  meas tran leak_down find leak_sweep at=$&t_down
+  let leak_mean = (leak_up + leak_down) / 2
+  if leak_mean < leak_min
+    let leak_min = leak_mean
+  end
+  let k = k + 1
+end
 let leak_ratio = leak_settled / leak_min
 echo "leak_ratio = $&leak_ratio"
 .endc
