@@ -5,7 +5,7 @@ azowellbias design review findings
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built.
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D2 and D9 come from the review of the first circuit; its other findings are not entered yet.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - At slow_cold the monitor signal is below the comparator offset, so a first decision down leaves the well at the floor.
      - serious
      - A 2 nA up-bias current, copied from IBIAS, is added to array A. It exceeds three sigma of the referred offsets. The logic has no forced direction, because that would send a true floor case to the ceiling.
-     - ``make mismatch-slow-cold`` (20 samples of ``loop``), not run yet, because the nominal loop at slow_cold does not yet finish
+     - ``make mismatch-slow-cold`` (20 samples of ``loop``), not run yet; the nominal loop at slow_cold now runs to the end
    * - R5
      - VNW sagged below VDD at enable and at the floor, because a sink cannot source.
      - serious
@@ -91,3 +91,13 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - serious
      - IBIAS tolerance is stated as 3 % and the ceiling is 455 mV nominal.
      - rows ``bias_ceiling_ibias_high`` and ``leakage_ratio_ibias_low`` (``loop`` with IBIAS 3 % high and low)
+   * - D2
+     - The up-bias port of the sense array was not connected inside the cell, so no up-bias reached array A and the monitor's first decision at slow_cold was set by offsets.
+     - serious
+     - The port is array A's diode node. The up-bias is six unit devices in series, 1.9 to 2.4 nA over the corners at 0, 27 and 70 C.
+     - ``loop`` at every corner, where the monitor asks for more bias from 169 us at the latest (slow_cold), well before DONE; the print of IUP at DONE and the 20-sample slow_cold run are not built yet
+   * - D9
+     - The swept reference device read its minimum high by the ramp's displacement current (22 % at slow_cold), which flattered the leakage ratio.
+     - serious
+     - The well ramps up and back down, and the signed currents of the two branches are averaged at equal bias. A standalone check put the minimum within 0.6 % of a DC sweep at every corner.
+     - ``loop.leak_ratio`` at every corner; the row against a DC sweep is not built yet

@@ -40,25 +40,28 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 The table gives the figures of the specification's rows. Every figure is from the schematic, because no block is drawn yet.
 
-The figures come from `signoff run signoff/azowellbias.toml` on this machine on 2026-12-22 at 18:13 UTC (12.6 minutes of wall time on 8 cores). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C) and, where given, at fast_hot (ff, 1.32 V, 3.6 V, 70 C). slow_cold does not yet finish (see `signoff/pending`).
+The figures come from `signoff run signoff/azowellbias.toml` on a clean clone on 2026-12-23, started at 01:32 UTC (15.3 minutes of wall time on 8 cores). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C).
 
-| Row | Limit | typ | fast_hot | slow_cold | Source |
+| Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Settled leakage over its minimum | at most 1.5 | 1.119 | 1.116 | not finished | schematic, `loop` |
-| Settled bias above VDD | none | 456.6 mV | 463.5 mV | not finished | schematic, `loop` |
-| Highest bias above VDD | at most 500 mV | 462.9 mV | 470.3 mV | not finished | schematic, `loop` |
-| Lowest bias above VDD after release | at least 0 mV | 14.4 mV | 3.9 mV | not finished | schematic, `loop` |
-| Settling to 20 mV | at most 5 ms | 1.34 ms | 1.10 ms | not finished | schematic, `loop` |
-| Ripple while holding | at most 20 mV | 4.07 mV | 4.32 mV | not finished | schematic, `loop` |
-| Quiescent current, both supplies | at most 8 uA (typ only) | 3.12 uA | | | schematic, `loop` |
-| Highest bias with IBIAS 3 % high | at most 500 mV | 476.7 mV | | | schematic, `loop` |
-| Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.166 | | | schematic, `loop` |
-| Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 0 mV (no crossing) | 88 mV (missed) | schematic, `monitor` |
-| OTA phase margin, differential loop | at least 55 deg | 74.0 deg | 64.7 deg | 83.9 deg | schematic, `ota_loop` |
-| OTA phase margin, common-mode loop | at least 45 deg | 70.5 deg | 72.4 deg | 69.0 deg | schematic, `ota_loop` |
-| Start-up, EN to settled bias and DONE | at most 500 us | 281.6 us | 243.5 us | 320.6 us | schematic, `startup` |
+| Settled leakage over its minimum | at most 1.5 | 1.125 | 1.160 | 1.116 | schematic, `loop` |
+| Settled bias above VDD | none | 456.5 mV | 451.0 mV | 463.5 mV | schematic, `loop` |
+| Highest bias above VDD | at most 500 mV | 463.3 mV | 457.2 mV | 470.7 mV | schematic, `loop` |
+| Lowest bias above VDD after release | at least 0 mV | 14.2 mV | 14.8 mV | 4.0 mV | schematic, `loop` |
+| Settling to 20 mV | at most 5 ms | 1.24 ms | 1.50 ms | 1.01 ms | schematic, `loop` |
+| Ripple while holding | at most 20 mV | 4.38 mV | 3.88 mV | 4.74 mV | schematic, `loop` |
+| Quiescent current, both supplies | at most 8 uA (typ only) | 3.14 uA | | | schematic, `loop` |
+| Highest bias with IBIAS 3 % high | at most 500 mV | 477.1 mV | | | schematic, `loop` |
+| Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.171 | | | schematic, `loop` |
+| Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 34 mV | 0 mV (no crossing) | schematic, `monitor` |
+| Monitor null error, crossing moved to 300 mV | at most 80 mV | 182 mV (missed) | 198 mV (missed) | 184 mV (missed) | schematic, `monitor` |
+| OTA phase margin, differential loop | at least 55 deg | | | 64.2 deg (worst) | schematic, `ota_loop` |
+| OTA phase margin, common-mode loop | at least 45 deg | | 68.3 deg (worst) | | schematic, `ota_loop` |
+| Start-up, EN to settled bias and DONE | at most 500 us | | 212.8 us (worst) | | schematic, `startup` |
 
-The whole-loop transient of 5 ms takes 10.5 minutes of CPU at typ (`signoff sim signoff/azowellbias.toml loop --corner typ`) and 12 minutes at fast_hot (the sign-off deck run directly in ngspice), above the plan's budget of 6 minutes (first-order gear with 1 us steps, which the loop needs to converge). The slow_cold start-up figure is from `signoff sim signoff/azowellbias.toml startup --corner slow_cold` after the start-up bench was shortened to 0.6 ms. The stretch rows are met at typ (leakage ratio 1.119 against 1.2, quiescent current 3.12 uA against 5 uA). No row of the model or of the logic's flow is measured yet.
+For the OTA and start-up rows the table gives the worst corner of the run. The stretch rows are met at typ (leakage ratio 1.125 against 1.2, quiescent current 3.14 uA against 5 uA), and the leakage stretch row is met at every corner. No row of the model or of the logic's flow is measured yet.
+
+The whole-loop transient of 5 ms takes about 12.8 minutes of CPU at typ, 10.5 at slow_cold and 15.6 at fast_hot (`signoff sim signoff/azowellbias.toml loop --corner C`, runs of 2026-12-23), above the plan's budget of 6 minutes. Faster solver settings all ended in NaN at some corner; the design notes, section 8.1, record them.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 

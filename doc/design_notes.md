@@ -28,7 +28,7 @@ k cannot be kept below half of the lowest stack factor, as the plan asked, becau
 
 ## 3 Sense array and mirrors
 
-Sense drains sit on the NMOS mirror diodes at 0.05 to 0.15 V. Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current (448 nA against 1241 nA). Tying the cascode gates to VCM fixed it. In an open-loop check at 70 C with the inputs held at VDD/2 (a deck that was not kept), the copies followed twelve single units less sixteen stacked ones within a few percent at typ and fast_hot, plus the 2 nA up-bias.
+Sense drains sit on the NMOS mirror diodes at 0.05 to 0.15 V. Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current (448 nA against 1241 nA). Tying the cascode gates to VCM fixed it. In an open-loop check at 70 C with the inputs held at VDD/2 (a deck that was not kept), the copies followed twelve single units less sixteen stacked ones within a few percent at typ and fast_hot. The up-bias was not connected in that check (section 8).
 
 With a known extra junction current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the null lies 58 mV above the crossing at slow_cold, 158 mV at typ and 180 mV at fast_hot (`signoff sim ... monitor --at temp=70 --at junction=1 --samples 0`, run of 2026-12-22). k = 4/3 is the equal-current ratio for the stacked channel factor of slow_cold, but the factor is 3.1 to 3.8 at typ and fast_hot, where k would need to be 1.5 to 1.6. A k of 3/2 would put the null at slow_cold and 70 C 90 mV below the only natural crossing, so it would fail the specification's null-error row, which k = 4/3 meets (32 mV). The junction case stays a listed miss. A stack of three devices in array B would raise and flatten the stack factor, so one k would serve every corner. That change and the trimmed null are left for later work.
 
@@ -81,13 +81,40 @@ The plan held the bias on a capacitor from the driver gate to VNW. With it, a 10
 | Timestep too small at 25 us in the loop bench | the reference devices' supply was not ramped, so their sources forward-biased the well from t = 0 | reference supply ramped with VDD |
 | Flip-flop state changing with no clock edge, and timestep too small at comparator edges | second-order gear with 1 us steps jumped latch nodes to the other state during the fast edges | first-order gear (maxord = 1) and 2 fF on every node (cshunt) |
 | READY high for 50 us right after DONE | the driver sits at its minimum current at release, so FLOOR was high before the pump had moved | the floor counts for READY only while the loop asks to go down |
-| Timestep too small at slow_cold when DONE rose | the start-up Schmitt trigger snapped too hard for the solver | feedback devices of the Schmitt trigger lengthened from 0.5 to 2 um; this passed in a 0.7 ms run, but the whole 5 ms loop at slow_cold still stops near 0.41 ms |
+| Timestep too small at slow_cold when DONE rose | the start-up Schmitt trigger snapped too hard for the solver | feedback devices lengthened from 0.5 to 2 um, which was not enough; the trigger later lost its hysteresis (below) |
 | READY and release times read as 0.108 ms | the threshold was half of VDD at t = 0, which is 0 V because the supplies ramp from zero | threshold taken from the highest VDD of the run |
-| Start-up bench at slow_cold stopped at 0.79 ms | it ran on into the loop's ramp, where slow_cold still fails | bench ends at 0.6 ms, past the 500 us limit |
+| Start-up bench at slow_cold stopped at 0.79 ms | it ran on into the loop's ramp, where slow_cold still failed | bench ends at 0.6 ms, past the 500 us limit |
+| Loop at slow_cold stopped with timestep too small near 0.41 ms, and every looser setting stopped at every corner | the kit's PSP model is an OSDI device without Newton limiting, so at a switching edge an iterate can move small internal nodes (inside the flip-flops, the pump's steering and gating, the comparators) by hundreds of volts; from there the iteration diverges to NaN within the same time point, and ngspice restarts each shorter step from that last iterate, so the step shrinks to nothing | 5 fF on every node as its wire load (was 2 fF), with reltol 1e-4 and first-order gear |
+| Up-bias absent at every corner | the IUP port of sense_array was not connected inside the cell, so the up-bias device carried nothing and the monitor sat near its trip point until release at slow_cold | the port is array A's diode node; the up-bias is six unit devices in series instead of a narrow copy |
+| DONE still stopped the loop at slow_cold with 5 fF a node | regeneration of the Schmitt trigger at a few nA | hysteresis removed; the timing ramp only rises |
+| Swept reference read its minimum 61 % high at slow_cold with a 2.4 ms ramp (22 % with the first 4.8 ms ramp) | displacement current of the ramp through the device's junctions | the well ramps up and back down and the two branches are averaged at equal bias |
 
-At slow_cold the loop still stops with timestep too small, near 0.41 ms in the sign-off run and at 0.79 ms in an earlier run, while the bias ramps up through 120 mV. With 10 fF on every node it passes that point, at 1.7 times the run time, but it was not run to the end. A trace of that run shows a second fault: the monitor reads down at zero bias before the release, so the loop starts at the floor with READY high, and turns up 10 us later. Both stay open.
+The element that ngspice names when it stops ("trouble with darea-instance d.xload.xwell.d1") is only the first to fail its test once the solution is NaN. The out-of-range iterates were found with an evaluation wrapper loaded into ngspice for these experiments, which is not part of the project. With 2 fF a node and reltol 1e-4, the runs at typ and fast_hot had up to 77 iterates beyond 100 V and survived them; slow_cold did not. With 5 fF a node and the circuit as it is now, no iterate passed 100 V at any corner.
 
-The loop at typ runs 10.5 minutes of CPU for 5 ms (`signoff sim signoff/azowellbias.toml loop --corner typ`, run of 2026-12-22), above the 6 minute budget. Steps of 2 us, or reltol = 1e-3, fail with timestep too small at the first ceiling decision.
+The up-bias is 0.165 to 0.168 of a 12.5 nA unit at every corner and at 0, 27 and 70 C (1.90 nA at slow_cold, 2.10 nA at typ, 2.37 nA at fast_hot), from an operating point of the bias network alone (a deck that was not kept). With it the monitor asks for more bias from 114 us at typ, 110 us at fast_hot and 169 us at slow_cold (EN rises at 100 us), while the transimpedance stage settles, and long before DONE (traced loop runs of 2026-12-23).
+
+The averaged sweep was checked against a DC sweep of the same device in a standalone deck (not kept). The minimum agrees within 0.12 % at slow_cold, 0.59 % at typ and 0.04 % at fast_hot, where a single rising ramp read 61 %, 2.2 % and 0.04 % high.
+
+### 8.1 Run time of the loop
+
+The 5 ms loop now runs to the end at every corner. It takes about 12.8 minutes of CPU at typ, 10.5 at slow_cold and 15.6 at fast_hot (`signoff sim signoff/azowellbias.toml loop --corner C`, runs of 2026-12-23, three runs a corner with the IBIAS variants, CPU divided by three), against the budget of 6 minutes. In a traced run at typ about 85 % of the time steps fall in the hold at the ceiling. Each edge of its limit cycle (about 24 a millisecond) switches some 35 nodes, 15 of them inside the two flip-flops and 12 in the pump's gating and level shifter, and costs about 360 accepted and 270 rejected steps.
+
+Faster solver settings were each run over the whole 5 ms loop. The table gives the circuit they ran on ("as now" is the circuit of this section, with 5 fF a node unless the row says otherwise) and what happened. None is used, because every one ended in NaN at one corner or more.
+
+| Setting | Circuit | Outcome |
+|---|---|---|
+| reltol 1e-3, 5 or 10 fF a node | as now | NaN at every corner |
+| reltol 1e-3, 2 fF a node, largest step 0.25 or 0.5 us | first circuit | NaN at every corner |
+| reltol 1e-3, 2 fF a node, largest step 0.1 us | up-bias connected, Schmitt trigger kept | NaN at every corner |
+| reltol 1e-3, 2 fF a node, itl4 200, 500 or 1000 (ngspice raises any itl4 below 100 to 100) | as now | NaN at every corner |
+| reltol 1e-4, trtol 14 | as now | typ finished in 8.2 CPU minutes; NaN at slow_cold; the fast_hot run was ended early and gave no result |
+| reltol 1e-4, trtol 28 | as now | NaN at every corner |
+| reltol 2e-4 | as now | typ finished in 8.8 CPU minutes; NaN at slow_cold; fast_hot not run |
+| reltol 3e-4 or 5e-4 | as now | NaN at every corner |
+| second-order gear, reltol 1e-4, 5 or 10 fF a node | as now | NaN at every corner |
+| KLU, or pivrel 0.05 or 0.5, 2 fF a node | first circuit | NaN within 2 ms at slow_cold (reltol 1e-4) and at typ (reltol 1e-3) |
+
+The budget stays open. The way to it is in the circuit, not in the solver: fewer node transitions for each limit-cycle edge (flip-flops that stop toggling once both reversal flags are set, and pump steering driven straight from the logic), and fewer edges for each millisecond of hold.
 
 ## 9 Supply sequencing
 
