@@ -87,7 +87,7 @@ The plan held the bias on a capacitor from the driver gate to VNW. With it, a 10
 | Loop at slow_cold stopped with timestep too small near 0.41 ms, and every looser setting stopped at every corner | the kit's PSP model is an OSDI device without Newton limiting, so at a switching edge an iterate can move small internal nodes (inside the flip-flops, the pump's steering and gating, the comparators) by hundreds of volts; from there the iteration diverges to NaN within the same time point, and ngspice restarts each shorter step from that last iterate, so the step shrinks to nothing | 5 fF on every node as its wire load (was 2 fF), with reltol 1e-4 and first-order gear |
 | Up-bias absent at every corner | the IUP port of sense_array was not connected inside the cell, so the up-bias device carried nothing and the monitor sat near its trip point until release at slow_cold | the port is array A's diode node; the up-bias is six unit devices in series instead of a narrow copy |
 | DONE still stopped the loop at slow_cold with 5 fF a node | regeneration of the Schmitt trigger at a few nA | hysteresis removed; the timing ramp only rises |
-| Swept reference read its minimum 61 % high at slow_cold with a 2.4 ms ramp (22 % with the first 4.8 ms ramp) | displacement current of the ramp through the device's junctions | the well ramps up and back down and the two branches are averaged at equal bias |
+| Swept reference read its minimum 61 % high at slow_cold with a 2.4 ms ramp (22 % with the first 4.8 ms ramp, by the design review's finding D9) | displacement current of the ramp through the device's junctions | the well ramps up and back down and the two branches are averaged at equal bias |
 
 The element that ngspice names when it stops ("trouble with darea-instance d.xload.xwell.d1") is only the first to fail its test once the solution is NaN. The out-of-range iterates were found with an evaluation wrapper loaded into ngspice for these experiments, which is not part of the project. With 2 fF a node and reltol 1e-4, the runs at typ and fast_hot had up to 77 iterates beyond 100 V and survived them; slow_cold did not. With 5 fF a node and the circuit as it is now, no iterate passed 100 V at any corner.
 
