@@ -27,13 +27,13 @@ fibn  vdd ibn  vsense 0.08
 
 * Logic levels are VDD times a 0/1 control, through 10 kohm.
 vcup   cup   0 1
-vcon   con   0 1
+vcdown cdown 0 0
 vcfast cfast 0 1
 eup   upsrc   0 poly(2) vdd 0 cup 0   0 0 0 0 1
-eon   onsrc   0 poly(2) vdd 0 con 0   0 0 0 0 1
+edown downsrc 0 poly(2) vdd 0 cdown 0 0 0 0 0 1
 efast fastsrc 0 poly(2) vdd 0 cfast 0 0 0 0 0 1
 rup   upsrc   up   10k
-ron   onsrc   on   10k
+rdown downsrc down 10k
 rfast fastsrc fast 10k
 
 * ----------------------------------------------------------------------------
@@ -45,7 +45,7 @@ vhold  vhsrc vdd 0.25
 vamm   vhsrc vlink 0
 rlink  vlink vhold 1
 xhold  vhold vdd cap_cmim w=81.6u l=81.6u
-xpump  up on fast vhold ibn vdd vddio 0 charge_pump
+xpump  up down fast vhold ibn vdd vddio 0 charge_pump
 
 .ic v(vhold)={vdd+0.1}
 
@@ -56,12 +56,13 @@ set num_threads=1
 * operating point of a sweep can settle with the steering not yet switched.
 * up, fast
 alter vcup dc=1
-alter vcon dc=1
+alter vcdown dc=0
 alter vcfast dc=1
 dc vhold 0.04 0.5 0.01
 let iup_f = -i(vamm)
 * down, fast
 alter vcup dc=0
+alter vcdown dc=1
 dc vhold 0.04 0.5 0.01
 let idn_f = i(vamm)
 * down, slow
@@ -70,24 +71,25 @@ dc vhold 0.04 0.5 0.01
 let idn_s = i(vamm)
 * up, slow
 alter vcup dc=1
+alter vcdown dc=0
 dc vhold 0.04 0.5 0.01
 let iup_s = -i(vamm)
-* off, both directions
-alter vcon dc=0
-dc vhold 0.0 0.55 0.01
-let ioff_up = abs(i(vamm))
+* off, both steering inputs low, in both gears
 alter vcup dc=0
 dc vhold 0.0 0.55 0.01
-let ioff_dn = abs(i(vamm))
+let ioff_slow = abs(i(vamm))
+alter vcfast dc=1
+dc vhold 0.0 0.55 0.01
+let ioff_fast = abs(i(vamm))
 
 let mm_f = 200*abs(dc1.iup_f - dc2.idn_f)/(dc1.iup_f + dc2.idn_f)
 let mm_s = 200*abs(dc4.iup_s - dc3.idn_s)/(dc4.iup_s + dc3.idn_s)
 let mm_fmax = vecmax(mm_f[1,46])
 let mm_smax = vecmax(mm_s[1,46])
 let mismatch_pct = mm_fmax > mm_smax ? mm_fmax : mm_smax
-let off_up = vecmax(dc5.ioff_up)
-let off_dn = vecmax(dc6.ioff_dn)
-let off_leak_pa = 1e12*(off_up > off_dn ? off_up : off_dn)
+let off_slow = vecmax(dc5.ioff_slow)
+let off_fast = vecmax(dc6.ioff_fast)
+let off_leak_pa = 1e12*(off_slow > off_fast ? off_slow : off_fast)
 * index 21 of the 10 mV sweep from 40 mV is VHOLD = VDD + 250 mV
 let i_up_fast_na = 1e9*dc1.iup_f[21]
 let i_dn_fast_na = 1e9*dc2.idn_f[21]
@@ -102,7 +104,7 @@ echo "mismatch_pct = $&mismatch_pct"
 echo "off_leak_pa = $&off_leak_pa"
 
 * down stop: fast gear from VDD + 100 mV on the free capacitor for 1.5 ms
-alter vcon dc=1
+alter vcdown dc=1
 alter vcfast dc=1
 alter rlink 1e15
 tran 1u 1500u uic

@@ -3,6 +3,8 @@
 // ----------------------------------------------------------------------------
 // The loop has no clock. The reversal flags are clocked by the direction
 // itself, one on each edge, and held clear until EN and start-up done.
+// Each flag's clock is held still once the flag is set, so the flip-flops
+// stop switching while the loop holds.
 
 module bias_control (
     input  logic en,
@@ -11,7 +13,7 @@ module bias_control (
     input  logic above_ceiling,
     input  logic at_floor,
     output logic pump_up,
-    output logic pump_on,
+    output logic pump_down,
     output logic fast,
     output logic ready
 );
@@ -20,31 +22,37 @@ module bias_control (
     logic direction;
     logic fell;
     logic rose;
+    logic fell_clock;
+    logic rose_clock;
     logic slow;
 
     assign run       = en & done;
     assign direction = monitor_up & ~above_ceiling;
 
     // reversal flags
-    always_ff @(negedge direction or negedge run) begin
+    assign fell_clock = direction | fell;
+    assign rose_clock = direction & ~rose;
+
+    always_ff @(negedge fell_clock or negedge run) begin
         if (!run) fell <= 1'b0;
         else      fell <= 1'b1;
     end
 
-    always_ff @(posedge direction or negedge run) begin
+    always_ff @(posedge rose_clock or negedge run) begin
         if (!run) rose <= 1'b0;
         else      rose <= 1'b1;
     end
 
     // Two reversals in either order select the slow gear.
-    assign slow    = fell & rose;
+    assign slow      = fell & rose;
 
-    assign pump_up = direction;
-    assign pump_on = run;
-    assign fast    = ~slow;
+    // The pump steers each current from these two directly; both low is idle.
+    assign pump_up   = run & direction;
+    assign pump_down = run & ~direction;
+    assign fast      = ~slow;
 
     // The driver also rests at its floor at release, so the floor only counts
     // while the loop asks to go down.
-    assign ready   = run & (slow | (at_floor & ~direction));
+    assign ready     = run & (slow | (at_floor & ~direction));
 
 endmodule

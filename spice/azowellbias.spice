@@ -19,10 +19,10 @@ xmon    tia_outp tia_outn monitor_up ib_monitor VDD VSS comparator
 xceil   ceil_p ceil_n above ib_ceiling VDD VSS comparator
 
 * control logic, standard cells
-xlogic  EN done monitor_up above at_floor pump_up pump_on fast READY VDD VSS bias_control
+xlogic  EN done monitor_up above at_floor pump_up pump_down fast READY VDD VSS bias_control
 
 * pump and well driver
-xpump   pump_up pump_on fast vhold ib_pump VDD VDDIO VSS charge_pump
+xpump   pump_up pump_down fast vhold ib_pump VDD VDDIO VSS charge_pump
 xdrv    VNW vhold EN done ceil_p ceil_n at_floor ib_driver ib_ceil_shift VDD VDDIO VSS
 +       well_driver
 .ends azowellbias

@@ -20,7 +20,7 @@ xlatchl OUTL OUTH VDDIO VDDIO sg13_hv_pmos w=0.3u l=5u
 * ----------------------------------------------------------------------------
 * Charge pump
 * ----------------------------------------------------------------------------
-.subckt charge_pump UP ON FAST VHOLD IBN VDD VDDIO VSS
+.subckt charge_pump UP DOWN FAST VHOLD IBN VDD VDDIO VSS
 
 * bias diode, twenty 1 nA units
 * Every unit is hv NMOS of W = 2 um, L = 10 um in weak inversion. The lv NMOS
@@ -28,34 +28,20 @@ xlatchl OUTL OUTH VDDIO VDDIO sg13_hv_pmos w=0.3u l=5u
 xbias  IBN   IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=20
 
 * ----------------------------------------------------------------------------
-* Gating logic
+* Steering inputs
 * ----------------------------------------------------------------------------
-* upon = ON and UP
-xnupa  upn   ON    VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xnupb  upn   UP    VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xnupc  upn   ON    nup   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xnupd  nup   UP    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xupinp upon  upn   VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xupinn upon  upn   VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
-
-* dnon = ON and not UP and VHOLD above VDD
-xupbp  upb   UP    VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xupbn  upb   UP    VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xndna  dnn   ON    VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xndnb  dnn   upb   VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xndnc  dnn   above VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xndnd  dnn   ON    nd1   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xndne  nd1   upb   nd2   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xndnf  nd2   above VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
-xdninp dnon  dnn   VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
-xdninn dnon  dnn   VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
+* The logic gives UP and DOWN already gated by its run state, so each edge of
+* the direction switches only the down side's inverter and the up side's
+* level shifter here.
+xdnbp  dnb   DOWN  VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
+xdnbn  dnb   DOWN  VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
 
 * gear
 xfbp   fastb FAST  VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u
 xfbn   fastb FAST  VSS   VSS   sg13_lv_nmos w=0.5u l=0.5u
 
 * up steering at VDDIO level
-xshup  upon  uph   upl   VDD   VDDIO VSS cp_level_shift
+xshup  UP    uph   upl   VDD   VDDIO VSS cp_level_shift
 
 * ----------------------------------------------------------------------------
 * Down current
@@ -70,8 +56,10 @@ xdnfof VDD   fastb dfast VSS   sg13_hv_nmos w=1u l=1u
 * steering pair, which also cascodes the units
 * Idle current goes to VDD, so the units never stop and a new pulse starts at
 * full current.
-xdnon  VHOLD dnon  dsum  VSS   sg13_hv_nmos w=1u l=1u
-xdnoff VDD   dnn   dsum  VSS   sg13_hv_nmos w=1u l=1u
+xdnon  dstop DOWN  dsum  VSS   sg13_hv_nmos w=1u l=1u
+xdnoff VDD   dnb   dsum  VSS   sg13_hv_nmos w=1u l=1u
+* stop switch, open while VHOLD is at or below VDD
+xdnstp VHOLD above dstop VSS   sg13_hv_nmos w=1u l=1u
 
 * ----------------------------------------------------------------------------
 * Up current
