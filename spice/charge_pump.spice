@@ -47,19 +47,20 @@ xshup  UP    uph   upl   VDD   VDDIO VSS cp_level_shift
 * Down current
 * ----------------------------------------------------------------------------
 * one unit always, three more in fast gear
-xdn1   dsum  IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
+xdn1   dunit IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
 xdn2   dfast IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
 xdn3   dfast IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
 xdn4   dfast IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
-xdnfon dsum  FAST  dfast VSS   sg13_hv_nmos w=1u l=1u
+xdnfon dunit FAST  dfast VSS   sg13_hv_nmos w=1u l=1u
 xdnfof VDD   fastb dfast VSS   sg13_hv_nmos w=1u l=1u
 * steering pair, which also cascodes the units
 * Idle current goes to VDD, so the units never stop and a new pulse starts at
 * full current.
-xdnon  dstop DOWN  dsum  VSS   sg13_hv_nmos w=1u l=1u
+xdnon  VHOLD DOWN  dsum  VSS   sg13_hv_nmos w=1u l=1u
 xdnoff VDD   dnb   dsum  VSS   sg13_hv_nmos w=1u l=1u
-* stop switch, open while VHOLD is at or below VDD
-xdnstp VHOLD above dstop VSS   sg13_hv_nmos w=1u l=1u
+* stop switch between the units and the steering pair, open while VHOLD is at
+* or below VDD. On this side no node is left floating between two off devices.
+xdnstp dsum  above dunit VSS   sg13_hv_nmos w=1u l=1u
 
 * ----------------------------------------------------------------------------
 * Up current
