@@ -86,10 +86,10 @@ let mm_f = 200*abs(dc1.iup_f - dc2.idn_f)/(dc1.iup_f + dc2.idn_f)
 let mm_s = 200*abs(dc4.iup_s - dc3.idn_s)/(dc4.iup_s + dc3.idn_s)
 let mm_fmax = vecmax(mm_f[1,46])
 let mm_smax = vecmax(mm_s[1,46])
-let mismatch_pct = mm_fmax > mm_smax ? mm_fmax : mm_smax
+let mismatch_pct = (mm_fmax gt mm_smax) ? mm_fmax : mm_smax
 let off_slow = vecmax(dc5.ioff_slow)
 let off_fast = vecmax(dc6.ioff_fast)
-let off_leak_pa = 1e12*(off_slow > off_fast ? off_slow : off_fast)
+let off_leak_pa = 1e12*((off_slow gt off_fast) ? off_slow : off_fast)
 * index 21 of the 10 mV sweep from 40 mV is VHOLD = VDD + 250 mV
 let i_up_fast_na = 1e9*dc1.iup_f[21]
 let i_dn_fast_na = 1e9*dc2.idn_f[21]
