@@ -7,8 +7,12 @@ driver: well driver floor, tracking, ceiling shift and supply steps
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-* VDDIO rises by 100 mV at 2.8 ms and VDD falls by 100 mV at 3.1 ms.
-vdd   vdd   0 pwl(0 {vdd}   3100u {vdd}   3150u {vdd-0.1})
+* VDDIO rises by 100 mV at 2.8 ms and VDD falls by 100 mV at 3.1 ms, and
+* returns at 3.5 ms. From 3.7 ms VDD steps by 120 mV in 10 us and back after
+* 300 us, falling first where the supply range allows (design review D4).
+.param fast_step={vdd > 1.199 ? -0.12 : 0.12}
+vdd   vdd   0 pwl(0 {vdd}   3100u {vdd}   3150u {vdd-0.1} 3500u {vdd-0.1} 3550u {vdd}
++                 3700u {vdd} 3710u {vdd+fast_step} 4000u {vdd+fast_step} 4010u {vdd})
 vddio vddio 0 pwl(0 {vddio} 2800u {vddio} 2850u {vddio+0.1})
 
 * ----------------------------------------------------------------------------
@@ -47,7 +51,7 @@ rhold vhsrc vhold 100k
 * ----------------------------------------------------------------------------
 * Device under test and load
 * ----------------------------------------------------------------------------
-xdut  vnw vhold en rel ceilp ceiln floor ibn ibc vdd vddio 0 well_driver
+xdut  vnw vnw vhold en rel ceilp ceiln floor ibn ibc vdd vddio 0 well_driver
 xload  vnw vdd 0 well_load
 * ceiling comparator gates and the logic input on FLOOR
 cceilp ceilp 0 20f
@@ -57,7 +61,7 @@ cfloor floor 0 5f
 .control
 set num_threads=1
 save v(vnw) v(vdd) v(vhold) v(floor) v(ceilp) v(ceiln) i(vdd) i(vddio)
-tran 0.5u 3500u
+tran 0.5u 4300u
 let bias = v(vnw) - v(vdd)
 let gap = v(ceilp) - v(ceiln)
 
@@ -88,6 +92,8 @@ meas tran io_min min bias from=2800u to=3100u
 meas tran vdd_ref avg bias from=3050u to=3100u
 meas tran vdd_max max bias from=3100u to=3500u
 meas tran vdd_min min bias from=3100u to=3500u
+meas tran fast_max max bias from=3700u to=4300u
+meas tran fast_min min bias from=3700u to=4300u
 
 let floor_mv = floor_v*1e3
 let floor_flag = floor_flag_v
@@ -98,11 +104,13 @@ let iq_drv_vdd_ua = -idd*1e6
 let iq_drv_vddio_ua = -iddio*1e6
 let io_up = abs(io_max - ceil_bias)
 let io_dn = abs(io_min - ceil_bias)
-let vddio_step_mv = 1e3*(io_up > io_dn ? io_up : io_dn)
+let vddio_step_mv = 1e3*((io_up gt io_dn) ? io_up : io_dn)
 let vd_up = abs(vdd_max - vdd_ref)
 let vd_dn = abs(vdd_min - vdd_ref)
-let vdd_step_mv = 1e3*(vd_up > vd_dn ? vd_up : vd_dn)
+let vdd_step_mv = 1e3*((vd_up gt vd_dn) ? vd_up : vd_dn)
 let step_mv = (track_v1 - track_v0)*1e3
+let vdd_fast_max_mv = fast_max*1e3
+let vdd_fast_min_mv = fast_min*1e3
 echo "floor_mv = $&floor_mv"
 echo "floor_flag = $&floor_flag"
 echo "track_us = $&track_us"
@@ -110,6 +118,8 @@ echo "overshoot_mv = $&overshoot_mv"
 echo "ceil_gap_mv = $&ceil_gap_mv"
 echo "vddio_step_mv = $&vddio_step_mv"
 echo "vdd_step_mv = $&vdd_step_mv"
+echo "vdd_fast_max_mv = $&vdd_fast_max_mv"
+echo "vdd_fast_min_mv = $&vdd_fast_min_mv"
 echo "iq_drv_vdd_ua = $&iq_drv_vdd_ua"
 echo "iq_drv_vddio_ua = $&iq_drv_vddio_ua"
 echo "info: step $&step_mv mV, bias at ceiling check $&ceil_bias V"

@@ -55,6 +55,8 @@ meas tran bias_low min bias from=4m to=5m
 meas tran bias_peak max bias from=100u to=5m
 meas tran t_release when v(xdut.done)=$&half rise=1 td=100u
 meas tran bias_floor min bias from=t_release to=5m
+* EN low, from 50 us after the supplies are up until EN rises
+meas tran bias_off min bias from=60u to=100u
 let error = abs(bias - bias_final)
 meas tran t_last when error=0.02 cross=last
 meas tran iq_vdd avg i(vsupply) from=4m to=5m
@@ -64,6 +66,7 @@ meas tran ready_at when v(READY)=$&half rise=1 td=100u
 let ripple_mv = (bias_high - bias_low) * 1000
 let bias_max_mv = bias_peak * 1000
 let bias_min_mv = bias_floor * 1000
+let en_low_mv = bias_off * 1000
 let settle_ms = (t_last - 100u) * 1000
 let iq_ua = -(iq_vdd + iq_vddio) * 1e6
 let bias_mv = bias_final * 1000
@@ -73,6 +76,7 @@ echo "bias_mv = $&bias_mv"
 echo "ripple_mv = $&ripple_mv"
 echo "bias_max_mv = $&bias_max_mv"
 echo "bias_min_mv = $&bias_min_mv"
+echo "en_low_mv = $&en_low_mv"
 echo "settle_ms = $&settle_ms"
 echo "iq_ua = $&iq_ua"
 echo "release_ms = $&release_ms"

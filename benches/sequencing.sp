@@ -25,7 +25,8 @@ save v(VNW) v(VDD) v(VDDIO)
 tran 1u 1.2m 0 1u uic
 let bias = v(VNW) - v(VDD)
 meas tran io_off_high max bias from=0 to=400u
-meas tran io_off_low  min bias from=100u to=400u
+* from 50 us after VDD is up
+meas tran io_off_low  min bias from=150u to=400u
 meas tran core_off_high max bias from=450u to=800u
 meas tran core_off_vnw  max v(VNW) from=450u to=800u
 let io_off_high_mv = io_off_high * 1000

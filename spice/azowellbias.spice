@@ -23,6 +23,6 @@ xlogic  EN done monitor_up above at_floor pump_up pump_down fast READY VDD VSS b
 
 * pump and well driver
 xpump   pump_up pump_down fast vhold ib_pump VDD VDDIO VSS charge_pump
-xdrv    VNW vhold EN done ceil_p ceil_n at_floor ib_driver ib_ceil_shift VDD VDDIO VSS
+xdrv    VNW VNW vhold EN done ceil_p ceil_n at_floor ib_driver ib_ceil_shift VDD VDDIO VSS
 +       well_driver
 .ends azowellbias

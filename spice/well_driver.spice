@@ -25,7 +25,9 @@ xcapl   OUTL VDDIO cap_cmim w=5u l=5u
 * ----------------------------------------------------------------------------
 * Well driver
 * ----------------------------------------------------------------------------
-.subckt well_driver VNW VHOLD EN RELEASE CEILP CEILN FLOOR IBN IBC VDD VDDIO VSS
+* FB is the regulators' sense of the well, wired to VNW at the top level and
+* kept as a port so that a bench can break the loop there.
+.subckt well_driver VNW FB VHOLD EN RELEASE CEILP CEILN FLOOR IBN IBC VDD VDDIO VSS
 
 * bias diode, ten 10 nA units of hv NMOS
 * The lv NMOS leaks nA at ff 70 C with its gate at VSS, so every nA mirror in
@@ -50,7 +52,9 @@ xdiode   dg    dg    VDDIO well  sg13_hv_pmos w=1u l=2u
 * 60 units carry 630 nA near the ceiling in weak inversion
 xdrive   VNW   dg    VDDIO well  sg13_hv_pmos w=1u l=2u m=60
 * off switch, on while enh is low
-xoff     dg    enh   VDDIO well  sg13_hv_pmos w=0.5u l=0.5u
+* It ties the gate to the driver well, not to VDDIO, so with VDDIO missing the
+* gate follows VNW and the driver cannot conduct from VNW back into VDDIO.
+xoff     dg    enh   well  well  sg13_hv_pmos w=0.5u l=0.5u
 
 * minimum current, 3.3 nA from IBN, which is 200 nA at the driver
 * IBN and IBC are both copies of IBIAS, so the minimum stays 1.6 times the
@@ -68,7 +72,7 @@ xctrlcas dg    EN    ctrld VSS   sg13_hv_nmos w=1u l=1u
 * 40 nA tail sets the loop crossover near 20 kHz with 200 pF and 60 units.
 xptail   ptail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=4
 xpin1    pd1   VHOLD ptail VSS   sg13_hv_nmos w=2u l=4u
-xpin2    pd2   VNW   ptail VSS   sg13_hv_nmos w=2u l=4u
+xpin2    pd2   FB    ptail VSS   sg13_hv_nmos w=2u l=4u
 * unity mirrors, difference into the sum node
 xpdio1   pd1   pd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
 xpout1   sum   pd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
@@ -83,7 +87,7 @@ xpmout   sum   pm    VSS   VSS   sg13_hv_nmos w=2u l=10u
 * 4 nA tail into 2 pF puts the PI zero near a fifth of the crossover.
 xitail   itail IBN   VSS   VSS   sg13_hv_nmos w=2u l=25u
 xiin1    vc    VHOLD itail VSS   sg13_hv_nmos w=2u l=4u
-xiin2    id2   VNW   itail VSS   sg13_hv_nmos w=2u l=4u
+xiin2    id2   FB    itail VSS   sg13_hv_nmos w=2u l=4u
 xidio    id2   id2   VDDIO VDDIO sg13_hv_pmos w=1u l=8u
 xiout    vc    id2   VDDIO VDDIO sg13_hv_pmos w=1u l=8u
 * integrator capacitor to VDDIO, so a VDDIO step leaves the current unchanged
@@ -119,6 +123,40 @@ xsnkrep  snkg  snkg  VDD   VSS   sg13_hv_nmos w=1u l=50u
 xsink    VNW   snkg  VDD   VSS   sg13_hv_nmos w=1u l=2.3u
 
 * ----------------------------------------------------------------------------
+* Pull-down authority
+* ----------------------------------------------------------------------------
+* When VDD falls fast, VHOLD follows it through its capacitor and the sum node
+* clips, so the driver can only drop to its minimum. This pair then compares
+* VNW with VHOLD on its own, and above about 15 mV of error a sink from VNW
+* into VDD grows with the error. Below that an offset of 40 nA holds it off,
+* so it carries nothing while the regulator holds.
+* 200 nA tail, twenty units, so the rectifier node charges within a few us
+xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=20
+xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=2u l=4u
+xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=2u l=4u
+* unity mirrors: the VNW side into qneg, the VHOLD side out of it
+xqdio1   qd1   qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
+xqout1   qm    qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
+xqdio2   qd2   qd2   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
+xqout2   qneg  qd2   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
+xqmdio   qm    qm    VSS   VSS   sg13_hv_nmos w=2u l=10u
+xqmout   qneg  qm    VSS   VSS   sg13_hv_nmos w=2u l=10u
+* offset, four 10 nA units
+xqoff    qneg  IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=4
+* The diode takes what is left, the error current above the offset. The
+* rectifier devices are small, because qneg starts each event from VSS.
+xqndio   qneg  qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
+* 1 : 10 into the replica branch, so the sink gates slew in about 1 us
+xqnout   qs    qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
+xqsdio   qs    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
+xqsout   qg    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
+* replica of ten units with its source at VDD, and the sink of 300, so the
+* sink is 300 times the error current: 9 nA above the offset for the 2.6 uA
+* of a 120 mV fall in 10 us into 213 pF, and up to 48 uA
+xqrep    qg    qg    VDD   VSS   sg13_hv_nmos w=1u l=1u m=10
+xqsink   VNW   qg    VDD   VSS   sg13_hv_nmos w=1u l=1u m=300
+
+* ----------------------------------------------------------------------------
 * Floor flag
 * ----------------------------------------------------------------------------
 * flr rises when the regulated current falls below 1.5 nA.
@@ -136,7 +174,10 @@ xfb2p    FLOOR flb   VDD   VDD   sg13_lv_pmos w=1u   l=0.5u
 * Release switches and hold capacitor
 * ----------------------------------------------------------------------------
 * zero-bias switch, sized to hold VNW at VDD against the 200 nA minimum
-xzero    VNW   rlh   VDD   well  sg13_hv_pmos w=4u l=0.5u
+* Its own n-well is tied to VNW: in the driver well it had 2 V of reverse body
+* bias and could not turn on from VDD. The gate is low (on) while release is
+* low or VDDIO is missing, and at VDDIO (off) once released.
+xzero    VNW   rlh   VDD   VNW   sg13_hv_pmos w=4u l=0.5u
 xpreset  VHOLD rlh   VDD   well  sg13_hv_pmos w=1u l=0.5u
 * 10 pF to VDD: 4 nA slews 0.4 mV/us
 xhold    VHOLD VDD   cap_cmim w=81.6u l=81.6u

@@ -1,0 +1,79 @@
+driver_loop: loop gain of the well driver's regulation loop
+* ============================================================================
+* driver_loop.sp   regulation loop gain with the well and its leakage
+* ============================================================================
+* The loop is broken at FB, the regulators' sense of the well: a 0 V source
+* with the AC drive sits between VNW and FB. FB drives gates only, so the
+* return ratio is -v(vnw)/v(fb). EN and release are high, VHOLD is held at a
+* fixed bias above VDD, and the well is the 200 pF n-well model with its
+* junction leakage. Two operating points: the ceiling and a quarter of the
+* range.
+* ----------------------------------------------------------------------------
+.include well_load.spice
+
+vdd   vdd   0 {vdd}
+vddio vddio 0 {vddio}
+
+* IBIAS is 0.5 V over eleven rppd units (2 Mohm), copied into the pins, so
+* that IBN and IBC track the sheet resistance as they do on chip.
+vref  rtop 0 0.5
+xref1  rtop r1   0 rppd w=0.5u l=358u
+xref2  r1   r2   0 rppd w=0.5u l=358u
+xref3  r2   r3   0 rppd w=0.5u l=358u
+xref4  r3   r4   0 rppd w=0.5u l=358u
+xref5  r4   r5   0 rppd w=0.5u l=358u
+xref6  r5   r6   0 rppd w=0.5u l=358u
+xref7  r6   r7   0 rppd w=0.5u l=358u
+xref8  r7   r8   0 rppd w=0.5u l=358u
+xref9  r8   r9   0 rppd w=0.5u l=358u
+xref10 r9   r10  0 rppd w=0.5u l=358u
+xref11 r10  rbot 0 rppd w=0.5u l=358u
+vsense rbot 0 0
+fibn  vdd ibn vsense 0.4
+fibc  vdd ibc vsense 0.5
+
+ven   en  0 {vdd}
+vrel  rel 0 {vdd}
+vhold vhold vdd 0.455
+
+* loop break
+vinj  fb vnw dc 0 ac 1
+
+xdut  vnw fb vhold en rel ceilp ceiln floor ibn ibc vdd vddio 0 well_driver
+xload vnw vdd 0 well_load
+* ceiling comparator gates and the logic input on FLOOR
+cceilp ceilp 0 20f
+cceiln ceiln 0 20f
+cfloor floor 0 5f
+
+.control
+set num_threads=1
+let pm_worst = 360
+let f_low = 1e12
+foreach bias 0.455 0.125
+  alter vhold dc = $bias
+  op
+  let vb = v(vnw) - v(vdd)
+  echo "info: bias $&vb V at VHOLD offset $bias"
+  ac dec 40 10 100meg
+  let t = -v(vnw)/v(fb)
+  let tmag = abs(t)
+  let tph = 180/pi*cph(t)
+  meas ac f_unity when tmag=1 fall=1
+  meas ac ph_unity find tph at=f_unity
+  meas ac gain_low find tmag at=10
+  let pm = 180 + ph_unity
+  echo "info: unity at $&f_unity Hz, loop gain at 10 Hz $&gain_low, margin $&pm deg"
+  if pm < pm_worst
+    let pm_worst = pm
+  end
+  if f_unity < f_low
+    let f_low = f_unity
+  end
+end
+let pm_deg = pm_worst
+let f_unity_khz = f_low / 1000
+echo "pm_deg = $&pm_deg"
+echo "f_unity_khz = $&f_unity_khz"
+.endc
+.end
