@@ -5,7 +5,7 @@ azowellbias design review findings
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D2 and D9 come from the review of the first circuit; its other findings are not entered yet.
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit. D1 to D4, D8 and D9 are mended; D5 to D7 are not yet, and stay on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -91,11 +91,46 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - serious
      - IBIAS tolerance is stated as 3 % and the ceiling is 455 mV nominal.
      - rows ``bias_ceiling_ibias_high`` and ``leakage_ratio_ibias_low`` (``loop`` with IBIAS 3 % high and low)
+   * - D1
+     - With both supplies up and EN low, VNW sat 0.46 to 0.55 V below VDD, because the zero-bias switch sat in the driver's VDDIO well with 2 V of reverse body bias and could not turn on from VDD. With VDDIO at 0 the driver conducted from VNW back into VDDIO, 163 to 329 mV below VDD once the switch was mended.
+     - serious
+     - The zero-bias switch has its own n-well tied to VNW. The driver's off switch ties the driver gate to the driver well, the higher of VDDIO and VNW, so with VDDIO missing the gate follows VNW.
+     - rows ``bias_en_low`` (``loop``, EN low from 60 to 100 us) and ``sequencing_vddio_off`` (``sequencing``) at every corner
    * - D2
      - The up-bias port of the sense array was not connected inside the cell, so no up-bias reached array A and the monitor's first decision at slow_cold was set by offsets.
      - serious
      - The port is array A's diode node. The up-bias is six unit devices in series, 1.9 to 2.4 nA over the corners at 0, 27 and 70 C.
      - ``loop`` at every corner, where the monitor asks for more bias from 169 us at the latest (slow_cold), well before DONE; the print of IUP at DONE and the 20-sample slow_cold run are not built yet
+   * - D3
+     - ``startup_us`` timed only the DONE delay, and the drift check read a stage stuck at a rail as settled.
+     - serious
+     - Start-up is the later of DONE and the stage's settling, which needs the output common mode within 100 mV of VCM. The bench also starts with both outputs held at VDD until 150 us. At fast_hot the monitor signal at zero bias drives one output to VSS, so the common mode sits 343 mV from VCM and the row is missed there.
+     - rows ``startup``, ``startup_done_margin`` and ``startup_common_mode`` at every corner
+   * - D4
+     - A 120 mV VDD fall in 10 us from the ceiling lifted the bias to 556 mV in the whole loop at typ and to 557.6 mV in the driver bench, because only the fixed 500 nA sink pulled VNW down.
+     - serious
+     - A second pair compares FB with VHOLD. Above about 15 mV of error, a sink of 300 units from VNW into VDD grows with the error, up to 48 uA. An offset of 40 nA holds it off in the hold. It costs about 0.4 uA from VDDIO.
+     - row ``driver_vdd_fast_step`` (``driver``, 120 mV in 10 us each way from the ceiling, inside the supply range) at every corner
+   * - D5
+     - No run had the monitor deciding the bias: at every corner the loop rests at the ceiling.
+     - serious
+     - Not mended yet. The junction case's null lies above the ceiling until D6 is mended.
+     - not built yet; on the pending list
+   * - D6
+     - One k serves only one stack factor, so the junction-case null lies 158 to 198 mV above its crossing.
+     - serious
+     - Not mended yet.
+     - row ``null_error_junction`` at every corner, missed
+   * - D7
+     - Array A carries about 6 nA at slow 70 C near the top of the range, against the specification's 20 nA.
+     - serious
+     - Not mended yet.
+     - ``null_error`` with 20 samples; sizing for 20 nA not done yet
+   * - D8
+     - The driver's regulation loop had no stability run.
+     - serious
+     - The regulators sense the well through a port, FB, which the top level ties to VNW, so a bench can break the loop there.
+     - row ``driver_margin`` (``driver_loop``, at the ceiling and at 125 mV) at every corner
    * - D9
      - The swept reference device read its minimum high by the ramp's displacement current (22 % at slow_cold), which flattered the leakage ratio.
      - serious

@@ -61,7 +61,9 @@ The transimpedance gain follows rhigh: 2.71, 4.00 and 5.31 Mohm at fast_hot, typ
 
 ## 7 Charge pump and well driver
 
-The plan held the bias on a capacitor from the driver gate to VNW. With it, a 100 mV VDDIO rise or VDD fall within the supply ranges moves VNW - VDD by about 100 mV. The bias is now held on 10 pF to VDD, and a local PI loop regulates VNW to it through a 1:60 hv PMOS mirror from VDDIO, with a 500 nA sink into VDD. The driver always carries 200 nA, so VNW rests 12 to 19 mV above VDD at the floor.
+The plan held the bias on a capacitor from the driver gate to VNW. With it, a 100 mV VDDIO rise or VDD fall within the supply ranges moves VNW - VDD by about 100 mV. The bias is now held on 10 pF to VDD, and a local PI loop regulates VNW to it through a 1:60 hv PMOS mirror from VDDIO, with a 500 nA sink into VDD. The driver always carries 200 nA, so VNW rests 12 to 19 mV above VDD at the floor. A second pair gives the regulator pull-down authority for fast VDD falls (design review D4), and the regulators sense the well through the port FB, which the top level ties to VNW, so that `driver_loop` can break the loop there (D8).
+
+The pump takes UP and DOWN from the logic already gated by its run state; both low is idle. Its stop detector opens a switch between the down units and their steering pair once VHOLD falls to VDD.
 
 | Symptom | Cause | Fix |
 |---|---|---|
@@ -71,6 +73,11 @@ The plan held the bias on a capacitor from the driver gate to VNW. With it, a 10
 | Ceiling shift mismatch sigma 14 mV | weak-inversion sinks mismatch by about 2 % | four rppd units of degeneration per branch; sigma 3.8 mV |
 | Pump up and down mismatch up to 8.9 % over five samples | 8 um2 PMOS mirror | 32 um2 mirror; 4.7 % |
 | Pump bench slow and wrong | a second pump on a floating capacitor broke every operating point | one pump with a link raised to 1e15 ohm before the last transient |
+| VNW 0.46 to 0.55 V below VDD with EN low (design review D1) | the zero-bias switch sat in the driver well, with 2 V of reverse body bias, and could not turn on from VDD | the switch has its own n-well tied to VNW |
+| With VDDIO at 0, VNW still 163 to 329 mV below VDD after that fix | the driver's off switch pulled the driver gate to VDDIO, which was 0 V, so the driver conducted from VNW into VDDIO | the off switch ties the gate to the driver well, the higher of VDDIO and VNW |
+| A 120 mV VDD fall in 10 us from the ceiling lifted the bias to 557.6 mV (driver bench, typ; D4) | once the sum node clips, only the fixed 500 nA sink pulls VNW down, about 2 mV/us into 213 pF | a second pair compares FB with VHOLD and drives a sink of 300 units from VNW into VDD above an offset |
+| That first pull-down reached 532.7 mV | 100 nA tail, and the gates of 200 sink units were charged by at most 80 nA | 1 : 10 into the replica branch; 500.4 mV |
+| Still 500.4 mV | the rectifier node starts each event from VSS and took about 3 us to turn on | 200 nA tail with a 40 nA offset, rectifier devices of half the length; 494.2 to 495.7 mV at the three corners |
 
 ## 8 Whole loop
 
@@ -87,6 +94,8 @@ The plan held the bias on a capacitor from the driver gate to VNW. With it, a 10
 | Loop at slow_cold stopped with timestep too small near 0.41 ms, and every looser setting stopped at every corner | the kit's PSP model is an OSDI device without Newton limiting, so at a switching edge an iterate can move small internal nodes (inside the flip-flops, the pump's steering and gating, the comparators) by hundreds of volts; from there the iteration diverges to NaN within the same time point, and ngspice restarts each shorter step from that last iterate, so the step shrinks to nothing | 5 fF on every node as its wire load (was 2 fF), with reltol 1e-4 and first-order gear |
 | Up-bias absent at every corner | the IUP port of sense_array was not connected inside the cell, so the up-bias device carried nothing and the monitor sat near its trip point until release at slow_cold | the port is array A's diode node; the up-bias is six unit devices in series instead of a narrow copy |
 | DONE still stopped the loop at slow_cold with 5 fF a node | regeneration of the Schmitt trigger at a few nA | hysteresis removed; the timing ramp only rises |
+| Loop at slow_cold with IBIAS 3 % high stopped with timestep too small at release (306 us) | the pump's stop switch, new then, sat above the down steering device and left a node between two off devices; iterates there and in the up mirror ran to hundreds of volts | the stop switch sits between the unit sources and the steering pair |
+| The worst of two in the pump, driver and start-up benches was always the first of the two | ngspice reads `>` in a `let` line as output redirection, so `let x = a > b ? a : b` set x to a and wrote a file named b | comparisons in `let` lines are written with `gt`; the pump's mismatch now includes the slow gear and the supply-step rows the downward excursion |
 | Swept reference read its minimum 61 % high at slow_cold with a 2.4 ms ramp (22 % with the first 4.8 ms ramp, by the design review's finding D9) | displacement current of the ramp through the device's junctions | the well ramps up and back down and the two branches are averaged at equal bias |
 
 The element that ngspice names when it stops ("trouble with darea-instance d.xload.xwell.d1") is only the first to fail its test once the solution is NaN. The out-of-range iterates were found with an evaluation wrapper loaded into ngspice for these experiments, which is not part of the project. With 2 fF a node and reltol 1e-4, the runs at typ and fast_hot had up to 77 iterates beyond 100 V and survived them; slow_cold did not. With 5 fF a node and the circuit as it is now, no iterate passed 100 V at any corner.
