@@ -44,6 +44,7 @@ xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
 set num_threads=1
 save v(VNW) v(VDD) v(xdut.done) v(READY) i(vsupply) i(vsupplyio)
 save i(vref_d1) i(vref_hold) i(vref_d2) i(vref_ramp)
+save v(xdut.monitor_up) @n.xdut.xbias.xc8.nsg13_lv_pmos[ids]
 tran 1u 5m 0 1u uic
 
 * settled bias and ripple over the hold window
@@ -55,6 +56,10 @@ meas tran bias_low min bias from=4m to=5m
 meas tran bias_peak max bias from=100u to=5m
 meas tran t_release when v(xdut.done)=$&half rise=1 td=100u
 meas tran bias_floor min bias from=t_release to=5m
+* up-bias current and the monitor's decision at DONE (design review D2)
+let iup = abs(@n.xdut.xbias.xc8.nsg13_lv_pmos[ids])
+meas tran iup_done find iup at=$&t_release
+meas tran monitor_done find v(xdut.monitor_up) at=$&t_release
 * EN low, from 50 us after the supplies are up until EN rises
 meas tran bias_off min bias from=60u to=100u
 let error = abs(bias - bias_final)
@@ -67,6 +72,8 @@ let ripple_mv = (bias_high - bias_low) * 1000
 let bias_max_mv = bias_peak * 1000
 let bias_min_mv = bias_floor * 1000
 let en_low_mv = bias_off * 1000
+let iup_done_na = iup_done * 1e9
+let up_at_done = monitor_done gt half
 let settle_ms = (t_last - 100u) * 1000
 let iq_ua = -(iq_vdd + iq_vddio) * 1e6
 let bias_mv = bias_final * 1000
@@ -77,6 +84,8 @@ echo "ripple_mv = $&ripple_mv"
 echo "bias_max_mv = $&bias_max_mv"
 echo "bias_min_mv = $&bias_min_mv"
 echo "en_low_mv = $&en_low_mv"
+echo "iup_done_na = $&iup_done_na"
+echo "up_at_done = $&up_at_done"
 echo "settle_ms = $&settle_ms"
 echo "iq_ua = $&iq_ua"
 echo "release_ms = $&release_ms"

@@ -100,7 +100,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - The up-bias port of the sense array was not connected inside the cell, so no up-bias reached array A and the monitor's first decision at slow_cold was set by offsets.
      - serious
      - The port is array A's diode node. The up-bias is six unit devices in series, 1.9 to 2.4 nA over the corners at 0, 27 and 70 C.
-     - ``loop`` at every corner, where the monitor asks for more bias from 169 us at the latest (slow_cold), well before DONE; the print of IUP at DONE and the 20-sample slow_cold run are not built yet
+     - row ``monitor_up_at_done`` (``loop``, with IUP at DONE printed beside it) at every corner; the 20-sample slow_cold run is not made yet
    * - D3
      - ``startup_us`` timed only the DONE delay, and the drift check read a stage stuck at a rail as settled.
      - serious
