@@ -134,5 +134,5 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - D9
      - The swept reference device read its minimum high by the ramp's displacement current (22 % at slow_cold), which flattered the leakage ratio.
      - serious
-     - The well ramps up and back down, and the signed currents of the two branches are averaged at equal bias. A standalone check put the minimum within 0.6 % of a DC sweep at every corner.
-     - ``loop.leak_ratio`` at every corner; the row against a DC sweep is not built yet
+     - The well ramps up and back down, and the signed currents of the two branches are averaged at equal bias.
+     - ``loop.leak_ratio`` and row ``reference_sweep`` (``reference``, the swept minimum against a DC sweep of the same device) at every corner

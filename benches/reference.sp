@@ -1,0 +1,53 @@
+reference: swept reference device of the loop deck against a DC sweep
+* ============================================================================
+* reference.sp   swept reference leakage against a DC sweep
+* ============================================================================
+* The first device is the loop deck's swept reference, with the same supply,
+* ramp and averaging of the up and down branches at equal bias. The second is
+* the same device on DC sources, swept over the same bias points. The figure
+* is how far the swept minimum lies from the DC minimum (design review D9).
+* ----------------------------------------------------------------------------
+
+* swept device, as in the loop deck
+vref_vdd   ref_vdd    0 pwl(0 0 10u {vdd})
+vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 2.6m 0.5 5m 0)
+vref_d2    ref_d2     0 0
+xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
+
+* the same device on DC sources
+vdc_vdd    dc_vdd     0 {vdd}
+vdc_well   dc_well    dc_vdd 0
+vdc_d      dc_d       0 0
+xref_dc    dc_d dc_vdd dc_vdd dc_well sg13_lv_pmos w=80u l=0.13u ng=16
+
+.control
+set num_threads=1
+save i(vref_d2) i(vref_ramp) i(vdc_d) i(vdc_well)
+tran 1u 5m 0 1u uic
+let leak_sweep = i(vref_d2) - i(vref_ramp)
+let k = 0
+let swept_min = 1
+while k <= 240
+  let t_up = 200u + k * 10u
+  let t_down = 5.2m - t_up
+  meas tran leak_up find leak_sweep at=$&t_up
+  meas tran leak_down find leak_sweep at=$&t_down
+  let leak_mean = (leak_up + leak_down) / 2
+  if leak_mean < swept_min
+    let swept_min = leak_mean
+  end
+  let k = k + 1
+end
+
+* 240 steps from 0 to 0.5 V, the ramp's points
+dc vdc_well 0 0.5 2.0833333m
+let leak_dc = i(vdc_d) - i(vdc_well)
+let dc_min = vecmin(leak_dc)
+let swept_pa = tran1.swept_min * 1e12
+let dc_pa = dc_min * 1e12
+let error_pct = 100 * abs(tran1.swept_min - dc_min) / dc_min
+echo "swept_min_pa = $&swept_pa"
+echo "dc_min_pa = $&dc_pa"
+echo "error_pct = $&error_pct"
+.endc
+.end
