@@ -4,6 +4,7 @@
 CONFIG   := signoff/azowellbias.toml
 CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PYTHON   ?= python3
+JOBS     ?= 8
 export TMPDIR := /tmp
 
 .PHONY: all logic loop characterise sequencing mismatch-slow-cold test signoff check clean
@@ -50,7 +51,17 @@ sequencing: logic
 # Twenty fixed-seed mismatch samples of the whole loop at slow_cold, where the
 # monitor signal is smallest (design review R4 and R7)
 mismatch-slow-cold: logic
-	signoff sim $(CONFIG) loop --corner slow_cold --samples 20
+	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 --at ibias_scale=1
+	@for log in build/mismatch/spec/loop/slow_cold_ibias_scale_1.0*/run.log; do \
+	  run=$$(basename $$(dirname $$log)); \
+	  printf '%s' "$$run:"; \
+	  for name in leak_ratio bias_max_mv settle_ms up_at_done iup_done_na; do \
+	    value=$$(sed -n "s/^$$name = //p" $$log); \
+	    test -n "$$value" || { echo " no $$name"; exit 1; }; \
+	    printf ' %s %s' $$name "$$value"; \
+	  done; \
+	  echo; \
+	done
 
 # ---- tests and sign-off -----------------------------------------------------
 test:

@@ -19,7 +19,8 @@ azowellbias is an adaptive n-well bias generator for the always-on domain of a l
   +------------------------------------------------ well_driver <--+
                                      10 pF hold to VDD, PI regulator,
                                      1:60 hv PMOS from VDDIO, 500 nA sink,
-                                     zero-bias switch, ceiling shift, FLOOR
+                                     pull-down pair, zero-bias switch,
+                                     ceiling shift, FLOOR
 ```
 
 ## 2 Ports
@@ -38,30 +39,38 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 ## 3 Results
 
-The table gives the figures of the specification's rows. Every figure is from the schematic, because no block is drawn yet.
+The tables give the figures of the specification's rows and of the project's own rows for the design review's findings. Every figure is from the schematic, because no block is drawn yet.
 
-The figures come from `signoff run signoff/azowellbias.toml` on a clean clone on 2026-12-23, started at 01:32 UTC (15.3 minutes of wall time on 8 cores). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C).
+The figures come from `signoff run signoff/azowellbias.toml` on a clean clone on 2026-12-23, started at 05:38 UTC (15 minutes of wall time on 8 cores, SIGNOFF OPEN with 24 of 34 items passed). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C).
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | Settled leakage over its minimum | at most 1.5 | 1.125 | 1.160 | 1.116 | schematic, `loop` |
-| Settled bias above VDD | none | 456.5 mV | 451.0 mV | 463.5 mV | schematic, `loop` |
+| Settled bias above VDD | none | 456.5 mV | 450.9 mV | 463.5 mV | schematic, `loop` |
 | Highest bias above VDD | at most 500 mV | 463.3 mV | 457.2 mV | 470.7 mV | schematic, `loop` |
-| Lowest bias above VDD after release | at least 0 mV | 14.2 mV | 14.8 mV | 4.0 mV | schematic, `loop` |
+| Lowest bias above VDD after release | at least 0 mV | 0.44 mV | 0.63 mV | 0.38 mV | schematic, `loop` |
 | Settling to 20 mV | at most 5 ms | 1.24 ms | 1.50 ms | 1.01 ms | schematic, `loop` |
-| Ripple while holding | at most 20 mV | 4.38 mV | 3.88 mV | 4.74 mV | schematic, `loop` |
-| Quiescent current, both supplies | at most 8 uA (typ only) | 3.14 uA | | | schematic, `loop` |
+| Ripple while holding | at most 20 mV | 4.38 mV | 3.88 mV | 4.73 mV | schematic, `loop` |
+| Quiescent current, both supplies | at most 8 uA (typ only) | 3.54 uA | | | schematic, `loop` |
 | Highest bias with IBIAS 3 % high | at most 500 mV | 477.1 mV | | | schematic, `loop` |
 | Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.171 | | | schematic, `loop` |
 | Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 34 mV | 0 mV (no crossing) | schematic, `monitor` |
 | Monitor null error, crossing moved to 300 mV | at most 80 mV | 182 mV (missed) | 198 mV (missed) | 184 mV (missed) | schematic, `monitor` |
-| OTA phase margin, differential loop | at least 55 deg | | | 64.2 deg (worst) | schematic, `ota_loop` |
-| OTA phase margin, common-mode loop | at least 45 deg | | 68.3 deg (worst) | | schematic, `ota_loop` |
-| Start-up, EN to settled bias and DONE | at most 500 us | | 212.8 us (worst) | | schematic, `startup` |
+| OTA phase margin, differential loop | at least 55 deg | 73.6 deg | 83.5 deg | 64.2 deg | schematic, `ota_loop` |
+| OTA phase margin, common-mode loop | at least 45 deg | 69.8 deg | 68.3 deg | 71.8 deg | schematic, `ota_loop` |
+| Start-up, EN to DONE and the stage settled | at most 500 us | 183.5 us | 212.8 us | 550 us (missed) | schematic, `startup` |
 
-For the OTA and start-up rows the table gives the worst corner of the run. The stretch rows are met at typ (leakage ratio 1.125 against 1.2, quiescent current 3.14 uA against 5 uA), and the leakage stretch row is met at every corner. No row of the model or of the logic's flow is measured yet.
+The lowest bias after release is now within 1 mV of VDD, because the zero-bias switch holds VNW at VDD until release. At fast_hot the monitor signal at zero bias drives one transimpedance output to VSS, so the output common mode stays 343 mV from VCM and the stage never counts as settled; the loop still starts in the right direction there. The stretch rows are met at typ (leakage ratio 1.125 against 1.2, quiescent current 3.54 uA against 5 uA), and the leakage stretch row is met at every corner. No row of the model or of the logic's flow is measured yet.
 
-The whole-loop transient of 5 ms takes about 12.8 minutes of CPU at typ, 10.5 at slow_cold and 15.6 at fast_hot (`signoff sim signoff/azowellbias.toml loop --corner C`, runs of 2026-12-23), above the plan's budget of 6 minutes. Faster solver settings all ended in NaN at some corner; the design notes, section 8.1, record them.
+| Project row | Limit | typ | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| Lowest VNW - VDD with EN low (D1) | at least -10 mV | -0.002 mV | -0.005 mV | -0.024 mV | schematic, `loop` |
+| Lowest VNW - VDD with VDDIO at 0 (D1) | at least -50 mV | -0.58 mV | -0.75 mV | -0.53 mV | schematic, `sequencing` |
+| Highest bias, VDD stepped 120 mV in 10 us from the ceiling (D4) | at most 500 mV | 494.2 mV | 495.7 mV | 494.3 mV | schematic, `driver` |
+| Driver regulation loop phase margin (D8) | at least 45 deg | 69.3 deg | 70.6 deg | 67.9 deg | schematic, `driver_loop` |
+| DONE after the stage has settled (D3) | at least 10 us | 102.2 us | 100.7 us | -393 us (missed) | schematic, `startup` |
+
+The loop's run time is not within the plan's budget of 6 minutes of CPU. In the same sign-off run each loop run took 11.8 minutes at typ, 10.2 at slow_cold and 14.9 at fast_hot of wall time, with eight runs sharing the eight cores. The design notes, section 8.1, record the solver settings and the circuit change that were tried.
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 

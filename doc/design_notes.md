@@ -79,6 +79,10 @@ The pump takes UP and DOWN from the logic already gated by its run state; both l
 | That first pull-down reached 532.7 mV | 100 nA tail, and the gates of 200 sink units were charged by at most 80 nA | 1 : 10 into the replica branch; 500.4 mV |
 | Still 500.4 mV | the rectifier node starts each event from VSS and took about 3 us to turn on | 200 nA tail with a 40 nA offset, rectifier devices of half the length; 494.2 to 495.7 mV at the three corners |
 
+The driver bench holds VHOLD at VDD + 455 mV. In the whole loop the ceiling's limit cycle peaks 8 to 16 mV higher (463 to 471 mV), so the same fall there would leave less margin; the whole loop with this fall has not been run. The pull-down pair adds about 0.4 uA from VDDIO.
+
+In the pump bench at slow_cold, three of the DC sweeps now reach their first operating point only through ngspice's transient fallback (sign-off notes this), since the stop switch moved below the steering pair; its four currents agree with the pump before the change within 0.1 % and its stop level within 0.3 mV. Not mended.
+
 ## 8 Whole loop
 
 | Symptom | Cause | Fix |
@@ -106,25 +110,31 @@ The averaged sweep was checked against a DC sweep of the same device in a standa
 
 ### 8.1 Run time of the loop
 
-The 5 ms loop now runs to the end at every corner. It takes about 12.8 minutes of CPU at typ, 10.5 at slow_cold and 15.6 at fast_hot (`signoff sim signoff/azowellbias.toml loop --corner C`, runs of 2026-12-23, three runs a corner with the IBIAS variants, CPU divided by three), against the budget of 6 minutes. In a traced run at typ about 85 % of the time steps fall in the hold at the ceiling. Each edge of its limit cycle (about 24 a millisecond) switches some 35 nodes, 15 of them inside the two flip-flops and 12 in the pump's gating and level shifter, and costs about 360 accepted and 270 rejected steps.
+The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23, started at 05:38 UTC, each loop run took 11.8 minutes at typ, 10.2 at slow_cold and 14.9 at fast_hot of wall time, with eight runs sharing the eight cores, against the budget of 6 minutes of CPU on one core. The budget is not met, and three kinds of attempt are recorded below: faster solver settings, a circuit with fewer switching nodes at each edge, and those settings again on that circuit.
 
-Faster solver settings were each run over the whole 5 ms loop. The table gives the circuit they ran on ("as now" is the circuit of this section, with 5 fF a node unless the row says otherwise) and what happened. None is used, because every one ended in NaN at one corner or more.
+**Where the time goes.** In the hold the loop limit-cycles at the ceiling, about 20 edges a millisecond (a period of about four loop delays). Each edge is a burst of standard-cell and level-shifter transitions within about 2 ns, which the solver takes in steps of a few ps. In traced runs at typ (runs of 2026-12-23) the points within 0.1 us of a hold edge were 71 % of all time points in the first circuit and are 62 % now.
+
+**Solver settings.** Each was run over the whole 5 ms loop. "First circuit" is the loop before the changes of this section and section 8; "flip-flops held" is the circuit with the flip-flop clocks held and the pump steered from the logic (below). None is used, because every one ended in NaN at one corner or more.
 
 | Setting | Circuit | Outcome |
 |---|---|---|
-| reltol 1e-3, 5 or 10 fF a node | as now | NaN at every corner |
-| reltol 1e-3, 2 fF a node, largest step 0.25 or 0.5 us | first circuit | NaN at every corner |
+| reltol 1e-3, 5 or 10 fF a node | first circuit, 5 fF | NaN at every corner |
+| reltol 1e-3, 2 fF a node, largest step 0.25 or 0.5 us | first circuit, 2 fF | NaN at every corner |
 | reltol 1e-3, 2 fF a node, largest step 0.1 us | up-bias connected, Schmitt trigger kept | NaN at every corner |
-| reltol 1e-3, 2 fF a node, itl4 200, 500 or 1000 (ngspice raises any itl4 below 100 to 100) | as now | NaN at every corner |
-| reltol 1e-4, trtol 14 | as now | typ finished in 8.2 CPU minutes; NaN at slow_cold; the fast_hot run was ended early and gave no result |
-| reltol 1e-4, trtol 28 | as now | NaN at every corner |
-| reltol 2e-4 | as now | typ finished in 8.8 CPU minutes; NaN at slow_cold; fast_hot not run |
-| reltol 3e-4 or 5e-4 | as now | NaN at every corner |
-| second-order gear, reltol 1e-4, 5 or 10 fF a node | as now | NaN at every corner |
-| KLU, or pivrel 0.05 or 0.5, 2 fF a node | first circuit | NaN within 2 ms at slow_cold (reltol 1e-4) and at typ (reltol 1e-3) |
+| reltol 1e-3, 2 fF a node, itl4 200, 500 or 1000 (ngspice raises any itl4 below 100 to 100) | first circuit, 5 fF | NaN at every corner |
+| reltol 1e-4, trtol 14 | first circuit, 5 fF | typ finished in 8.2 CPU minutes; NaN at slow_cold; the fast_hot run was ended early and gave no result |
+| reltol 1e-4, trtol 28 | first circuit, 5 fF | NaN at every corner |
+| reltol 2e-4 | first circuit, 5 fF | typ finished in 8.8 CPU minutes; NaN at slow_cold; fast_hot not run |
+| reltol 3e-4 or 5e-4 | first circuit, 5 fF | NaN at every corner |
+| second-order gear, reltol 1e-4, 5 or 10 fF a node | first circuit, 5 fF | NaN at every corner |
+| KLU, or pivrel 0.05 or 0.5, 2 fF a node | first circuit, 2 fF | NaN within 2 ms at slow_cold (reltol 1e-4) and at typ (reltol 1e-3) |
+| trapezoidal, reltol 1e-4 | flip-flops held | NaN at every corner (at 1.88 ms at typ, at release at slow_cold and fast_hot) |
+| reltol 1e-4, trtol 14 | flip-flops held | typ in 600 s and fast_hot in 764 s of CPU; NaN at slow_cold at release (312 us) |
 
-The budget stays open. The way to it is in the circuit, not in the solver: fewer node transitions for each limit-cycle edge (flip-flops that stop toggling once both reversal flags are set, and pump steering driven straight from the logic), and fewer edges for each millisecond of hold.
+**Fewer nodes at each edge.** The reversal flags' clocks are held once each flag is set, so the flip-flops stop switching in the hold, and the logic gives the pump UP and DOWN already gated, so the pump's own gates are gone. One traced edge at typ now switches 14 nodes where it switched 21. In standalone runs of the loop deck with few saved vectors (four to six runs at once on this machine, 2026-12-23) this cut the points at each hold edge from 402 to 288 at typ and the CPU time from 1105 to 750 s at typ, from 912 to 643 s at slow_cold and from 1299 to 1021 s at fast_hot, with the loop's figures unchanged within 0.1 mV.
+
+**Why the budget is out of reach here.** Even with no cost at the edges, the remaining 38 % of the points would take about 4.7 minutes at typ at the cost per point of those runs. The edge rate is set by the delay round the ceiling loop, so fewer edges need a longer delay, and with it more ripple, or a ceiling that clamps linearly instead of limit-cycling, which changes the reviewed architecture. The budget therefore stays open with its best figure above.
 
 ## 9 Supply sequencing
 
-`make sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0. At typ (run of 2026-12-22) VNW never rose above VDD while VDDIO was off, but it fell 243 mV below VDD, because the zero-bias switch is driven from the VDDIO side and cannot close. With VDD at 0 and VDDIO up, VNW stayed at 0.49 V, so the driver stayed off. slow_cold and fast_hot have not been run.
+`sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.53 to 0.75 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, 05:38 UTC). With VDD at 0 and VDDIO up, VNW stays at 0.44 to 0.62 V, so the driver stays off.
