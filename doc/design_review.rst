@@ -45,7 +45,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - Supplies in the wrong order drove the well out of range.
      - serious
      - The driver's own n-well follows the higher of VDDIO and VNW, and its gate defaults to VDDIO unless a valid enable releases it.
-     - ``make sequencing``, run at typ (VNW stays under VDD + 0.5 V, and falls 243 mV below VDD while VDDIO is off)
+     - ``sequencing`` at every corner, with row ``sequencing_vddio_off`` (see D1)
    * - R7
      - The first approach to the ceiling in fast gear overshot 500 mV.
      - serious
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - Start-up glitches were counted as reversals.
      - moderate
      - The logic is held clear until start-up done, about 300 us after EN. READY counts the floor only while the loop asks to go down, because the driver also rests at its floor at release.
-     - ``startup`` (done margin printed); the logic bench is not built yet
+     - row ``startup_done_margin`` (``startup``) at every corner; the logic bench is not built yet
    * - R10
      - Where junction leakage is flat, leakage at the crossing is not the minimum.
      - moderate

@@ -129,8 +129,8 @@ xsink    VNW   snkg  VDD   VSS   sg13_hv_nmos w=1u l=2.3u
 * clips, so the driver can only drop to its minimum. This pair then compares
 * VNW with VHOLD on its own, and above about 15 mV of error a sink from VNW
 * into VDD grows with the error. Below that an offset of 40 nA holds it off,
-* so it carries nothing while the regulator holds.
-* 200 nA tail, twenty units, so the rectifier node charges within a few us
+* so it carries under 1 nA while the regulator holds (driver bench, typ).
+* 200 nA tail, twenty units; the rectifier node charges from this current
 xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=20
 xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=2u l=4u
 xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=2u l=4u
@@ -146,7 +146,8 @@ xqoff    qneg  IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=4
 * The diode takes what is left, the error current above the offset. The
 * rectifier devices are small, because qneg starts each event from VSS.
 xqndio   qneg  qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
-* 1 : 10 into the replica branch, so the sink gates slew in about 1 us
+* 1 : 10 into the replica branch, so ten times the error current charges the
+* gates of the 300 sink units
 xqnout   qs    qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
 xqsdio   qs    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
 xqsout   qg    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
