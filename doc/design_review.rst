@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - At slow_cold the monitor signal is below the comparator offset, so a first decision down leaves the well at the floor.
      - serious
      - A 2 nA up-bias current, copied from IBIAS, is added to array A. It exceeds three sigma of the referred offsets. The logic has no forced direction, because that would send a true floor case to the ceiling.
-     - ``make mismatch-slow-cold`` (20 samples of ``loop``), not run yet; the nominal loop at slow_cold now runs to the end
+     - ``make mismatch-slow-cold`` (20 samples of ``loop``, run of 2026-12-23: up at DONE in every sample, design notes section 8.2)
    * - R5
      - VNW sagged below VDD at enable and at the floor, because a sink cannot source.
      - serious
@@ -50,7 +50,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - The first approach to the ceiling in fast gear overshot 500 mV.
      - serious
      - Fast gear is 4 nA (0.4 mV/us) and the ceiling is lower (see C3).
-     - ``loop.bias_max_mv`` at every corner and with IBIAS 3 % high, ``make mismatch-slow-cold``
+     - ``loop.bias_max_mv`` at every corner and with IBIAS 3 % high, ``make mismatch-slow-cold`` (highest bias 489.2 mV over 20 samples)
    * - R8
      - The ceiling comparator inputs sat at its own supply rail.
      - serious
@@ -100,7 +100,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - The up-bias port of the sense array was not connected inside the cell, so no up-bias reached array A and the monitor's first decision at slow_cold was set by offsets.
      - serious
      - The port is array A's diode node. The up-bias is six unit devices in series, 1.9 to 2.4 nA over the corners at 0, 27 and 70 C.
-     - row ``monitor_up_at_done`` (``loop``, with IUP at DONE printed beside it) at every corner; the 20-sample slow_cold run is not made yet
+     - row ``monitor_up_at_done`` (``loop``, with IUP at DONE printed beside it) at every corner, and ``make mismatch-slow-cold`` (up in all 20 samples)
    * - D3
      - ``startup_us`` timed only the DONE delay, and the drift check read a stage stuck at a rail as settled.
      - serious

@@ -135,6 +135,34 @@ The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23
 
 **Why the budget is out of reach here.** Even with no cost at the edges, the remaining 38 % of the points would take about 4.7 minutes at typ at the cost per point of those runs. The edge rate is set by the delay round the ceiling loop, so fewer edges need a longer delay, and with it more ripple, or a ceiling that clamps linearly instead of limit-cycling, which changes the reviewed architecture. The budget therefore stays open with its best figure above.
 
+### 8.2 Mismatch at slow_cold
+
+`make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run (2026-12-23, started at 05:59 UTC, 34 minutes of wall time on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.125 to 1.190 (at most 1.5), the highest bias 430.6 to 489.2 mV (at most 500), settling 1.39 to 1.58 ms (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA.
+
+| Sample | Leakage ratio | Highest bias | Settling | Decision at DONE | IUP at DONE |
+|---|---|---|---|---|---|
+| nominal | 1.160 | 457.2 mV | 1.50 ms | up | 1.90 nA |
+| 1 | 1.156 | 449.6 mV | 1.43 ms | up | 1.84 nA |
+| 2 | 1.177 | 453.2 mV | 1.41 ms | up | 1.88 nA |
+| 3 | 1.145 | 446.7 mV | 1.50 ms | up | 1.85 nA |
+| 4 | 1.137 | 457.9 mV | 1.58 ms | up | 1.91 nA |
+| 5 | 1.149 | 474.1 mV | 1.52 ms | up | 1.95 nA |
+| 6 | 1.142 | 475.5 mV | 1.56 ms | up | 1.94 nA |
+| 7 | 1.164 | 430.7 mV | 1.52 ms | up | 1.79 nA |
+| 8 | 1.144 | 464.8 mV | 1.54 ms | up | 1.93 nA |
+| 9 | 1.128 | 487.0 mV | 1.46 ms | up | 2.04 nA |
+| 10 | 1.190 | 430.6 mV | 1.43 ms | up | 1.77 nA |
+| 11 | 1.165 | 466.5 mV | 1.44 ms | up | 1.96 nA |
+| 12 | 1.156 | 465.6 mV | 1.41 ms | up | 1.95 nA |
+| 13 | 1.125 | 489.2 mV | 1.51 ms | up | 1.97 nA |
+| 14 | 1.140 | 453.7 mV | 1.54 ms | up | 1.92 nA |
+| 15 | 1.158 | 464.1 mV | 1.51 ms | up | 1.87 nA |
+| 16 | 1.180 | 437.2 mV | 1.51 ms | up | 1.80 nA |
+| 17 | 1.178 | 459.2 mV | 1.39 ms | up | 1.92 nA |
+| 18 | 1.161 | 451.4 mV | 1.49 ms | up | 1.87 nA |
+| 19 | 1.139 | 487.9 mV | 1.49 ms | up | 2.01 nA |
+| 20 | 1.162 | 466.3 mV | 1.51 ms | up | 1.94 nA |
+
 ## 9 Supply sequencing
 
 `sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.53 to 0.75 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, 05:38 UTC). With VDD at 0 and VDDIO up, VNW stays at 0.44 to 0.62 V, so the driver stays off.
