@@ -7,7 +7,7 @@ PYTHON   ?= python3
 JOBS     ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic loop characterise sequencing mismatch-slow-cold test signoff check clean
+.PHONY: all logic loop characterise sequencing mismatch-slow-cold crossings test signoff check clean
 
 # Whole loop at the typical corner, with its figures
 all: logic loop
@@ -62,6 +62,13 @@ mismatch-slow-cold: logic
 	  done; \
 	  echo; \
 	done
+
+# The blocks' short benches at the corner crossings, and the loop at typ at 0
+# and 70 C (not in CI). slow_cold is already ss at 1.08 V and 0 C.
+CROSSINGS := signoff/crossings/azowellbias-crossings.toml
+crossings: logic
+	signoff sim -j $(JOBS) --samples 0 --out build/crossings $(CROSSINGS) comparator pump driver driver_loop ota_loop monitor startup reference --corner ff_low_supply,ss_passives_bcs,ff_passives_wcs
+	signoff sim -j $(JOBS) --out build/crossings-loop $(CROSSINGS) loop --corner typ_cold,typ_hot --at ibias_scale=1
 
 # ---- tests and sign-off -----------------------------------------------------
 test:

@@ -84,6 +84,7 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make check` | runs `signoff run` on each configuration in `signoff/` and the pytest tests; this is what CI runs |
 | `make characterise` | splits a sense unit into channel, junction, GIDL and gate current at 0, 27 and 70 C at every corner |
 | `make sequencing` | runs the supply-sequencing bench alone at every corner |
+| `make crossings` | runs each block's short bench at the corner crossings and the loop at typ at 0 and 70 C (design notes, section 8.3) |
 | `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (34 minutes on 8 cores in the run of 2026-12-23; results in the design notes, section 8.2) |
 
 ## 5 Layout of the repository
@@ -93,6 +94,6 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `spice/` | one hand-written subcircuit per block, the top level, and the generated logic netlist |
 | `benches/` | ngspice testbenches, the well load and the IBIAS reference |
 | `rtl/`, `flow/` | the control logic, its Yosys script and the netlist writer |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configuration, the pending list, and in `signoff/crossings/` the corner crossings for `make crossings` |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest tests of the netlist writer, with their cases |

@@ -163,6 +163,30 @@ The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23
 | 19 | 1.139 | 487.9 mV | 1.49 ms | up | 2.01 nA |
 | 20 | 1.162 | 466.3 mV | 1.51 ms | up | 1.94 nA |
 
+### 8.3 Corner crossings
+
+`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores).
+
+| Row | ff_low_supply | ss_passives_bcs | ff_passives_wcs |
+|---|---|---|---|
+| comparator hysteresis, delay | 0.55 mV, 3.47 us | 0.58 mV, 4.05 us | 0.56 mV, 4.13 us |
+| pump matching | 0.09 % | 0.04 % | 0.30 % |
+| driver floor, 100 mV VDD step, VDDIO step | 19.8, 15.1, 0.14 mV | 15.9, 10.7, 0.06 mV | 16.8, 22.3, 0.34 mV |
+| highest bias, 120 mV VDD step in 10 us (at most 500) | 496.3 mV | 494.9 mV | 494.9 mV |
+| driver loop phase margin | 68.3 deg | 69.3 deg | 68.9 deg |
+| OTA margins, differential and common mode | 64.2, 71.9 deg | 69.3, 69.0 deg | 75.1, 71.5 deg |
+| monitor null, crossing moved to 300 mV (at most 80) | 152 mV (missed) | 198 mV (missed) | 184 mV (missed) |
+| start-up (at most 500) | 550 us (missed) | 143.6 us | 550 us (missed) |
+| output common mode at DONE (at most 100) | 222 mV (missed) | 7.2 mV | 245 mV (missed) |
+| swept reference against DC | 0.05 % | 0.12 % | 0.04 % |
+
+Both fast corners miss start-up for the cause that fast_hot has: the monitor signal at zero bias saturates one transimpedance output. The junction-case null misses as at the locked corners. Every other row is met.
+
+| Loop at typ | leakage ratio | settled bias | highest bias | settling | ripple | quiescent | decision at DONE |
+|---|---|---|---|---|---|---|---|
+| 0 C | 1.086 | 455.4 mV | 462.1 mV | 1.24 ms | 4.29 mV | 3.50 uA | up |
+| 70 C | 1.117 | 458.4 mV | 465.2 mV | 1.25 ms | 4.38 mV | 3.85 uA | up |
+
 ## 9 Supply sequencing
 
 `sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.53 to 0.75 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, 05:38 UTC). With VDD at 0 and VDDIO up, VNW stays at 0.44 to 0.62 V, so the driver stays off.
