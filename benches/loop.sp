@@ -32,13 +32,10 @@ cready READY VSS 5f
 * in a well ramped from VDD to VDD + 0.5 V and back during the run, which traces
 * the leakage curve without a second simulation of the loop. The two branches
 * are averaged at equal bias, so the ramp's displacement current cancels.
-vref_vdd   ref_vdd    0 pwl(0 0 10u {vdd})
-vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 2.6m 0.5 5m 0)
+.include reference_sweep.spice
 vref_hold  VNW        ref_well 0
 vref_d1    ref_d1     0 0
-vref_d2    ref_d2     0 0
 xref_hold  ref_d1 ref_vdd ref_vdd ref_well sg13_lv_pmos w=80u l=0.13u ng=16
-xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
 
 .control
 set num_threads=1

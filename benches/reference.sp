@@ -2,17 +2,15 @@ reference: swept reference device of the loop deck against a DC sweep
 * ============================================================================
 * reference.sp   swept reference leakage against a DC sweep
 * ============================================================================
-* The first device is the loop deck's swept reference, with the same supply,
-* ramp and averaging of the up and down branches at equal bias. The second is
-* the same device on DC sources, swept over the same bias points. The figure
-* is how far the swept minimum lies from the DC minimum (design review D9).
+* The first device is the loop deck's swept reference, from the same include
+* file. The averaging of its up and down branches below is the loop deck's,
+* line for line, and must stay so. The second is the same device on DC
+* sources, swept over the same bias points. The figure is how far the swept
+* minimum lies from the DC minimum (design review D9).
 * ----------------------------------------------------------------------------
 
-* swept device, as in the loop deck
-vref_vdd   ref_vdd    0 pwl(0 0 10u {vdd})
-vref_ramp  ref_ramp   ref_vdd pwl(0 0 200u 0 2.6m 0.5 5m 0)
-vref_d2    ref_d2     0 0
-xref_sweep ref_d2 ref_vdd ref_vdd ref_ramp sg13_lv_pmos w=80u l=0.13u ng=16
+* swept device, shared with the loop deck
+.include reference_sweep.spice
 
 * the same device on DC sources
 vdc_vdd    dc_vdd     0 {vdd}

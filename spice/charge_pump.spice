@@ -54,8 +54,9 @@ xdn4   dfast IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
 xdnfon dunit FAST  dfast VSS   sg13_hv_nmos w=1u l=1u
 xdnfof VDD   fastb dfast VSS   sg13_hv_nmos w=1u l=1u
 * steering pair, which also cascodes the units
-* Idle current goes to VDD, so the units never stop and a new pulse starts at
-* full current.
+* Idle current goes to VDD, so the units keep running between pulses and a new
+* pulse starts at full current. Only the stop switch below halts them, while
+* VHOLD sits at VDD.
 xdnon  VHOLD DOWN  dsum  VSS   sg13_hv_nmos w=1u l=1u
 xdnoff VDD   dnb   dsum  VSS   sg13_hv_nmos w=1u l=1u
 * stop switch between the units and the steering pair, open while VHOLD is at

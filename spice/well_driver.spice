@@ -132,9 +132,12 @@ xsink    VNW   snkg  VDD   VSS   sg13_hv_nmos w=1u l=2.3u
 * so it carries under 1 nA while the regulator holds (driver bench, typ).
 * 200 nA tail, twenty units; the rectifier node charges from this current
 xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=20
+* pair devices of the proportional path's size, so the two pairs see the same
+* input range
 xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=2u l=4u
 xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=2u l=4u
-* unity mirrors: the VNW side into qneg, the VHOLD side out of it
+* unity mirrors of the proportional path's units: the VNW side into qneg, the
+* VHOLD side out of it through the nA NMOS unit
 xqdio1   qd1   qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
 xqout1   qm    qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
 xqdio2   qd2   qd2   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
@@ -149,6 +152,7 @@ xqndio   qneg  qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
 * 1 : 10 into the replica branch, so ten times the error current charges the
 * gates of the 300 sink units
 xqnout   qs    qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
+* short PMOS units, for a small gate node at up to 1.6 uA in the replica branch
 xqsdio   qs    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
 xqsout   qg    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
 * replica of ten units with its source at VDD, and the sink of 300, so the

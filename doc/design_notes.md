@@ -99,6 +99,7 @@ In the pump bench at slow_cold, three of the DC sweeps now reach their first ope
 | Up-bias absent at every corner | the IUP port of sense_array was not connected inside the cell, so the up-bias device carried nothing and the monitor sat near its trip point until release at slow_cold | the port is array A's diode node; the up-bias is six unit devices in series instead of a narrow copy |
 | DONE still stopped the loop at slow_cold with 5 fF a node | regeneration of the Schmitt trigger at a few nA | hysteresis removed; the timing ramp only rises |
 | Loop at slow_cold with IBIAS 3 % high stopped with timestep too small at release (306 us) | the pump's stop switch, new then, sat above the down steering device and left a node between two off devices; iterates there and in the up mirror ran to hundreds of volts | the stop switch sits between the unit sources and the steering pair |
+| Latched start of the start-up bench stopped with timestep too small at 150.5 us | an ideal switch released the outputs held at VDD in one step | the outputs are held through a conductance that falls to zero over 10 us |
 | The worst of two in the pump, driver and start-up benches was always the first of the two | ngspice reads `>` in a `let` line as output redirection, so `let x = a > b ? a : b` set x to a and wrote a file named b | comparisons in `let` lines are written with `gt`; the pump's mismatch now includes the slow gear and the supply-step rows the downward excursion |
 | Swept reference read its minimum 61 % high at slow_cold with a 2.4 ms ramp (22 % with the first 4.8 ms ramp, by the design review's finding D9) | displacement current of the ramp through the device's junctions | the well ramps up and back down and the two branches are averaged at equal bias |
 
