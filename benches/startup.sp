@@ -9,8 +9,9 @@
 * last time before DONE that the outputs and VCM were more than 10 mV in all
 * from their values at DONE, or the last time in the run that the output
 * common mode was more than 100 mV from VCM. After DONE the well ramps and the
-* outputs follow the monitor signal, but their common mode stays at VCM. A
-* stage stuck at a rail therefore never counts as settled: its start-up reads
+* outputs follow the monitor signal, while the common-mode loop should hold
+* their mean at VCM. A stage stuck at a rail, or one that its own signal
+* saturates, therefore never counts as settled: its start-up reads
 * as the whole run, 550 us, and it leaves no DONE margin, which is how long
 * DONE comes after the settling.
 * ----------------------------------------------------------------------------
