@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
 # Makefile  azowellbias builds, benches and recorded runs
 # ----------------------------------------------------------------------------
-CONFIG   := signoff/azowellbias.toml
-CELLS    := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-PYTHON   ?= python3
-JOBS     ?= 8
+CONFIG      := signoff/azowellbias.toml
+CELLS       := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PYTHON      ?= python3
+KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
+JOBS        ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic loop characterise sequencing mismatch-slow-cold crossings test signoff check clean
+.PHONY: all logic layout layout-image loop characterise sequencing mismatch-slow-cold crossings test signoff check clean
 
 # Whole loop at the typical corner, with its figures
 all: logic loop
@@ -28,6 +29,19 @@ build/logic/bias_control.spice: build/logic/bias_control.json flow/spice_netlist
 # Refreshes the committed copy that the top level includes
 spice/bias_control.spice: build/logic/bias_control.spice
 	cp $< $@
+
+# ---- layout -----------------------------------------------------------------
+# The scripts import klayout, which $(PYTHON_EXE) has where it is set. Without
+# it they run inside KLayout, which passes them no arguments, so both write
+# to their default paths.
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.py
+	$(KLAYOUT_RUN) layout/ota.py
+
+# Refreshes the committed picture of the drawn ota
+layout-image: build/gds/ota.gds layout/ota_png.py
+	$(KLAYOUT_RUN) layout/ota_png.py
 
 # ---- recorded runs ----------------------------------------------------------
 # Sense unit split at 0, 27 and 70 C at every corner
@@ -74,13 +88,13 @@ crossings: logic
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: logic
+signoff: logic layout
 	signoff run $(CONFIG)
 
 # Every configuration in signoff/, then the measurement tests. Only a last
 # line of SIGNOFF PASS is signed off; OPEN passes here while its misses are
 # all on signoff/pending, which is printed first.
-check: logic
+check: logic layout
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  log=build/$$(basename $$config .toml).signoff.log; \

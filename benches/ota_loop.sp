@@ -36,13 +36,15 @@ xvcm_bottom  vcm    0    0  rhigh w=0.5u l=3400u
 xvcm_cap     vcm    0    cap_cmim w=36u l=36u
 
 * ---- stage with its loops opened --------------------------------------------
-* This is transimpedance built from its parts, so that both loops can be
-* opened: the differential loop at the two amplifier outputs, the common-mode
-* loop at the gate of the common-mode amplifier. All breaks are 0 V at DC.
-xcore        inp   inn   outp  outn  gate  vcm  ibn  vdd  0  ota_core
-xsense       outp  outn  sense 0     ota_cm_sense
+* The ota with the feedback networks and overload clamp of transimpedance,
+* and with SENSE (the sense midpoint) and CMGATE (the common-mode amplifier's
+* gate) kept apart, so that both loops can be opened: the differential loop
+* at the two amplifier outputs, the common-mode loop between SENSE and
+* CMGATE. All breaks are 0 V at DC.
+xota         inp   inn   outp  outn  sense gate  vcm  ibn  vdd  0  ota
 xfeedback_p  loadn inp   0     transimpedance_feedback
 xfeedback_n  loadp inn   0     transimpedance_feedback
+xclamp       inp   inn   loadp loadn vdd   0     transimpedance_clamp
 ccomparator_p  loadp  0  20f
 ccomparator_n  loadn  0  20f
 
@@ -71,10 +73,10 @@ vmeter_n   copies_n  inn  0
 * loop. These start it near the working point.
 .nodeset v(source_p)={vdd-0.4} v(source_n)={vdd-0.4} v(sink_p)=0.25 v(sink_n)=0.25 v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 + v(loadp)={vdd/2} v(loadn)={vdd/2} v(sense)={vdd/2} v(gate)={vdd/2}
-+ v(ibn)=0.2 v(xcore.bias_p)={vdd-0.37} v(xcore.load_bias)=0.2
-+ v(xcore.tail)={vdd/2+0.27} v(xcore.cm_tail)={vdd/2+0.3}
-+ v(xcore.first_p)=0.27 v(xcore.first_n)=0.27
-+ v(xcore.zero_p)=0.27 v(xcore.zero_n)=0.27
++ v(ibn)=0.2 v(xota.xcore.bias_p)={vdd-0.37} v(xota.xcore.load_bias)=0.2
++ v(xota.xcore.tail)={vdd/2+0.27} v(xota.xcore.cm_tail)={vdd/2+0.3}
++ v(xota.xcore.first_p)=0.27 v(xota.xcore.first_n)=0.27
++ v(xota.xcore.zero_p)=0.27 v(xota.xcore.zero_n)=0.27
 
 .control
 * ngspice's fallback, a transient operating point, runs only 10 us by

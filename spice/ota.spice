@@ -14,8 +14,8 @@ xbottom  inner  G      S      S    sg13_lv_nmos w=1u l=20u
 .ends ota_nmos_stack
 
 * ---- amplifier without its sense resistors ----------------------------------
-* SENSE is the gate of the common-mode amplifier. ota joins it to the sense
-* resistors. The loop-gain bench opens the common-mode loop there.
+* SENSE is the gate of the common-mode amplifier, which ota brings out as
+* CMGATE.
 .subckt ota_core INP INN OUTP OUTN SENSE VCM IBN VDD VSS
 
 * ---- bias -------------------------------------------------------------------
@@ -103,16 +103,6 @@ xnull_p       first_p    zero_p     VSS  rhigh w=0.5u l=65u
 xmiller_p     zero_p     OUTP       cap_cmim w=18u l=18u
 xnull_n       first_n    zero_n     VSS  rhigh w=0.5u l=65u
 xmiller_n     zero_n     OUTN       cap_cmim w=18u l=18u
-
-* ---- estimated wire loads ---------------------------------------------------
-cwire_first_p  first_p   VSS  5f
-cwire_first_n  first_n   VSS  5f
-cwire_tail     tail      VSS  5f
-cwire_cm_tail  cm_tail   VSS  3f
-cwire_bias_p   bias_p    VSS  5f
-cwire_load     load_bias VSS  3f
-cwire_outp     OUTP      VSS  10f
-cwire_outn     OUTN      VSS  10f
 .ends ota_core
 
 * ---- common-mode sense ------------------------------------------------------
@@ -121,11 +111,13 @@ cwire_outn     OUTN      VSS  10f
 .subckt ota_cm_sense OUTP OUTN SENSE VSS
 xsense_p      OUTP       SENSE      VSS  rhigh w=0.5u l=1235u
 xsense_n      OUTN       SENSE      VSS  rhigh w=0.5u l=1235u
-cwire_sense   SENSE      VSS  5f
 .ends ota_cm_sense
 
 * ---- ota --------------------------------------------------------------------
-.subckt ota INP INN OUTP OUTN VCM IBN VDD VSS
-xcore         INP INN OUTP OUTN sense VCM IBN VDD VSS ota_core
-xsense        OUTP OUTN sense VSS ota_cm_sense
+* SENSE, the resistor midpoint, and CMGATE, the common-mode amplifier's gate,
+* are separate ports. The level above joins them, and the loop-gain bench
+* opens the common-mode loop between them.
+.subckt ota INP INN OUTP OUTN SENSE CMGATE VCM IBN VDD VSS
+xcore         INP INN OUTP OUTN CMGATE VCM IBN VDD VSS ota_core
+xsense        OUTP OUTN SENSE VSS ota_cm_sense
 .ends ota
