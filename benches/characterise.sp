@@ -1,10 +1,10 @@
 * characterise.sp  sense unit and stacked unit leakage split
 * ----------------------------------------------------------------------------
-* Sense unit and stacked unit at the sense array's own size, drains at VSS as
+* Sense unit and stacked unit as drawn in the sense array, drains at VSS as
 * in an off logic gate. The components come from the PSP operating-point
 * outputs of the single device: channel (ids), junction (ijd + ijs), GIDL
-* (igidl + igisl) and gate (igd + igs + igb). The monitor column is twelve
-* single units against sixteen stacked ones (k = 4/3), without the up-bias.
+* (igidl + igisl) and gate (igd + igs + igb). The monitor column is 60
+* single units against 110 stacked ones (k = 11/6), without the up-bias.
 * ----------------------------------------------------------------------------
 vdd     vdd 0 {vdd}
 vbias   nw  vdd 0
@@ -13,7 +13,7 @@ vstack  db  0 0
 
 * devices under test
 xa  da  vdd vdd nw sg13_lv_pmos w=80u l=0.13u ng=16
-xb1 mid vdd vdd nw sg13_lv_pmos w=80u l=0.13u ng=16
+xb1 mid vdd vdd nw sg13_lv_pmos w=5u  l=1u    ng=1
 xb2 db  vdd mid nw sg13_lv_pmos w=80u l=0.13u ng=16
 
 .control
@@ -22,6 +22,7 @@ save v(nw) v(vdd) i(vsingle) i(vstack)
 save @n.xa.nsg13_lv_pmos[ids] @n.xa.nsg13_lv_pmos[ijd] @n.xa.nsg13_lv_pmos[ijs]
 save @n.xa.nsg13_lv_pmos[igd] @n.xa.nsg13_lv_pmos[igs] @n.xa.nsg13_lv_pmos[igb]
 save @n.xa.nsg13_lv_pmos[igidl] @n.xa.nsg13_lv_pmos[igisl]
+save @n.xb1.nsg13_lv_pmos[ids]
 dc vbias 0 0.5 0.005
 
 * components
@@ -31,8 +32,11 @@ let gidl     = abs(@n.xa.nsg13_lv_pmos[igidl]) + abs(@n.xa.nsg13_lv_pmos[igisl])
 let gate     = abs(@n.xa.nsg13_lv_pmos[igd]) + abs(@n.xa.nsg13_lv_pmos[igs]) + abs(@n.xa.nsg13_lv_pmos[igb])
 let total    = channel + junction + gidl + gate
 let stack    = abs(i(vsingle)) / abs(i(vstack))
-let monitor  = 12 * abs(i(vsingle)) - 16 * abs(i(vstack))
+let monitor  = 60 * abs(i(vsingle)) - 110 * abs(i(vstack))
 let bias     = v(nw) - v(vdd)
+
+* channel stack factor, through the top device
+let stack_channel = channel / abs(@n.xb1.nsg13_lv_pmos[ids])
 
 * minimum, crossing and monitor null
 let n = length(bias)
@@ -63,6 +67,8 @@ let min_total_pa = total[kmin] * 1e12
 let s_mv         = 500 / ln(channel[0] / channel[n-1])
 let stack_min    = vecmin(stack)
 let stack_max    = vecmax(stack)
+let stack_channel_min = vecmin(stack_channel)
+let stack_channel_max = vecmax(stack_channel)
 let channel_0_pa   = channel[0] * 1e12
 let channel_500_pa = channel[n-1] * 1e12
 let junction_0_pa  = junction[0] * 1e12
@@ -80,6 +86,8 @@ echo "min_total_pa = $&min_total_pa"
 echo "s_mv = $&s_mv"
 echo "stack_min = $&stack_min"
 echo "stack_max = $&stack_max"
+echo "stack_channel_min = $&stack_channel_min"
+echo "stack_channel_max = $&stack_channel_max"
 if kcross < 0
   echo "crossing: none inside 0 to 500 mV"
 else
