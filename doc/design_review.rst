@@ -5,7 +5,7 @@ azowellbias design review findings
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit. D1 to D4, D8 and D9 are mended; D5 to D7 are not yet, and stay on the pending list.
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit, and all nine are mended.
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - With no crossing in the range, a monitor stuck at up passes every row.
      - serious
      - A monitor run adds a known current to every sense drain, standing for extra junction leakage, so that a crossing lies inside the range at 70 C.
-     - row ``null_error_junction`` (``monitor`` with ``junction = 1``) at every corner; still missed at typ and fast_hot
+     - row ``null_error_junction`` (``monitor`` with ``junction = 1``) at every corner, and the whole loop in the same case (see D5)
    * - C3
      - An IBIAS 5 % high with a 465 mV ceiling lets the well reach 510 mV.
      - serious
@@ -104,7 +104,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - D3
      - ``startup_us`` timed only the DONE delay, and the drift check read a stage stuck at a rail as settled.
      - serious
-     - Start-up is the later of DONE and the stage's settling, which needs the output common mode within 100 mV of VCM. The bench also starts with both outputs held at VDD until 150 us. At fast_hot the monitor signal at zero bias drives one output to VSS, so the common mode sits 343 mV from VCM and the row is missed there.
+     - Start-up is the later of DONE and the stage's settling, which needs the output common mode within 100 mV of VCM. The bench also starts with both outputs held at VDD until 150 us. At fast_hot the monitor signal at zero bias then drove one output to VSS, with the common mode 343 mV from VCM, because the signal exceeded what the output stage can source. An overload clamp in the transimpedance stage now steers the excess current from the inputs to the rails, so the amplifier stays in its loop.
      - rows ``startup``, ``startup_done_margin`` and ``startup_common_mode`` at every corner
    * - D4
      - A 120 mV VDD fall in 10 us from the ceiling lifted the bias to 556 mV in the whole loop at typ and to 557.6 mV in the driver bench, because only the fixed 500 nA sink pulled VNW down.
@@ -114,18 +114,18 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - D5
      - No run had the monitor deciding the bias: at every corner the loop rests at the ceiling.
      - serious
-     - Not mended yet. The junction case's null lies above the ceiling until D6 is mended.
-     - not built yet; on the pending list
+     - The loop deck can add the junction case's known current to every sense drain (``junction = 1``), taken from the bench's ground so that it does not also load the well. With D6 mended the null lies inside the range, and the monitor sets the bias at every corner, 0.4 to 8.5 mV from the 300 mV crossing.
+     - rows ``loop_junction_bias``, ``loop_junction_ripple``, ``loop_junction_settling`` and ``loop_junction_ready`` (``loop`` at 70 C with ``junction = 1``, 3 ms) at every corner
    * - D6
-     - One k serves only one stack factor, so the junction-case null lies 158 to 198 mV above its crossing.
+     - One k serves only one stack factor, so the junction-case null lay 158 to 198 mV above its crossing.
      - serious
-     - Not mended yet.
-     - row ``null_error_junction`` at every corner, missed
+     - The stacked unit is a reference device under a narrow, long top device (5/1 um), whose channel factor is 71 or more at every corner and temperature and which adds almost no diffusion to the middle node. k = 11/6, 60 single units against 110 stacked ones. A third series device was tried first and put the slow 70 C null 189 mV below its crossing.
+     - row ``null_error_junction`` at every corner
    * - D7
-     - Array A carries about 6 nA at slow 70 C near the top of the range, against the specification's 20 nA.
+     - Array A carried about 6 nA at slow 70 C near the top of the range, against the specification's 20 nA.
      - serious
-     - Not mended yet.
-     - ``null_error`` with 20 samples; sizing for 20 nA not done yet
+     - Sixty units carry 24.1 nA there, printed by ``monitor`` as ``array_a_na``. The mirrors have sixteen units a device, and the transimpedance stage has an overload clamp for the 8.4 uA that array A carries at fast 70 C at zero bias.
+     - row ``null_error`` (20 samples) at every corner, with ``array_a_na`` beside it
    * - D8
      - The driver's regulation loop had no stability run.
      - serious

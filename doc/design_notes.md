@@ -16,21 +16,45 @@ One sense unit (sg13_lv_pmos, W = 80 um in 16 fingers, L = 0.13 um) and one stac
 | fast_hot, 27 C | 29100 | 4000 | 4.0 | 308 | none | at 500 mV | 252 | 3.88 to 4.24 | none |
 | fast_hot, 70 C | 158800 | 25500 | 302 | 418 | none | at 500 mV | 273 | 3.79 to 4.31 | none |
 
+The I_A/I_B and monitor columns are those of the first stacked unit, two reference devices in series with k = 4/3. Section 2 gives the stack as built.
+
 The kit's junction current is not negligible at 70 C, but a crossing falls inside the range only at slow_cold and 70 C, at 495 mV, where leakage at the crossing is 1.006 times the minimum. Everywhere else the channel current dominates up to 500 mV and the least leakage lies at the top of the range, so the loop must rest at the ceiling. Gate tunnelling from the drain overlap is the largest non-channel part at 0 and 27 C, and it does not depend on the well bias. GIDL is small.
 
 ## 2 Choice of k
 
-The stacked pair suppresses the channel current only about three times, not the ten or more assumed in the plan, because the kit's 0.13 um device has strong drain-induced barrier lowering. Gate current flows equally in both arrays and lowers I_A/I_B further at cold, to 1.12 at slow_cold and 0 C.
+A stack of two reference devices suppresses the channel current only about three times, not the ten or more assumed in the plan, because the kit's 0.13 um device has strong drain-induced barrier lowering. With that stack the stack factor was 1.1 to 4.3 over the corners and temperatures, and k = 4/3 (twelve single units against sixteen stacked ones) placed the null at the crossing for a stacked channel factor of 2 only. In the junction case (section 3) the null then lay 182 to 198 mV above its crossing (design review D6).
 
-k was fixed at 4/3 (twelve single units against sixteen stacked ones). This is the ratio that nulls at equal channel and junction current for the stacked channel factor of about 2 found at slow_cold and 70 C, where the only crossing lies. There the null falls 30 mV below the crossing (k = 3/2 gave 90 mV, k = 1.2 gave no null). At every corner at 27 and 70 C k stays below the lowest stack factor, so no false null lies in the range. At 0 C a false null exists for any k above 1.12 (at 275 mV for slow_cold), because gate current dominates both arrays. It is overridden by the up-bias current of about 2 nA, which is far above the array difference there (a few pA), so the loop goes to the ceiling, which is the correct rest at cold.
+The stacked unit is now a reference device with a narrow, long top device (5/1 um, one finger) above it. Its channel factor s is 71 to 3060 over the corners at 0, 27 and 70 C, so array B carries junction, gate and GIDL current almost alone, and k depends on junction areas rather than on the channel. A third series device, or a full-width top device, was tried first. Each put a second drain diffusion on the middle node, whose junction current flows out through the bottom device, so array B carried about three drain junctions against array A's one, and the slow 70 C null fell 189 and 202 mV below the crossing (per-unit analysis with the drains at 0 V and no up-bias).
 
-k cannot be kept below half of the lowest stack factor, as the plan asked, because that would put k under 1, where the junction current cancels and the monitor can never null.
+For a negligible channel share the null lies where I_ch (1 - k/s) = (k - 1) I_j, which asks for k near 2 s/(s + 1), 1.97 to 2.00 here. The bottom device's source junction, the gate current and the sense drains' own voltage (a unit loses about 10 % of its channel current per 0.1 V on its drain) all lower the null, so k = 2 put the slow 70 C null 57 mV below the natural crossing and the junction-case null 26 mV below. k = 11/6 (60 single units against 110 stacked ones) balances the two cases. k = 9/5 was also tried, with nominal errors of 20, 20 and 14 mV, but one mismatch sample at slow_cold stopped the monitor bench's DC sweep ("timestep too small" at 462 mV).
+
+The table below gives the stack factor I_A/I_B of the total currents and the channel factor s, from `make characterise`-style runs of `benches/characterise.sp` at each corner (`signoff sim ... characterise --at temp=0,27,70`, 2026-12-23).
+
+| Corner | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| typ | 1.97 to 10.5, s 402 to 1251 | 4.54 to 29.5, s 306 to 854 | 7.74 to 53.5, s 226 to 561 |
+| slow_cold | 1.15 to 2.85, s 89 to 281 | 1.72 to 8.26, s 79 to 216 | 1.59 to 10.1, s 71 to 219 |
+| fast_hot | 4.11 to 27.4, s 940 to 3060 | 9.87 to 64.2, s 665 to 1945 | 24.6 to 132, s 445 to 1141 |
+
+Without the up-bias the arrays alone null falsely at slow_cold at 0 C (155 mV) and 27 C (470 mV), where gate current dominates both arrays. The up-bias of about 1.9 nA is far above the arrays' own difference there (-0.53 nA at 0 C and 0.5 V), so the monitor asks for more bias at every point of the range, and the loop goes to the ceiling, which is the correct rest at cold. A transient of the monitor chain alone at slow_cold (400 us, supplies ramped, a deck that was not kept) gave outputs of +16.0, +8.1 and +6.2 mV at 0, 0.25 and 0.5 V at 0 C, and +58.4, +19.9 and +8.8 mV at 27 C.
 
 ## 3 Sense array and mirrors
 
-Sense drains sit on the NMOS mirror diodes at 0.05 to 0.15 V. Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current (448 nA against 1241 nA). Tying the cascode gates to VCM fixed it. In an open-loop check at 70 C with the inputs held at VDD/2 (a deck that was not kept), the copies followed twelve single units less sixteen stacked ones within a few percent at typ and fast_hot. The up-bias was not connected in that check (section 8).
+Array A is sixty reference units, drawn as fifteen instances of four. It carries 24.1 nA at slow 70 C at the top of the range, against the specification's 20 nA (design review D7), and 8.4 uA at fast 70 C at zero bias. Array B is 110 stacked units in 22 instances of five. Four or five units share an instance to keep the loop's device count at 147 instances, where every unit drawn alone would need 448. The kit draws its W and L offsets once an instance, which overstates the spread of the units that share one, but the 2 nm L offset moves a unit by only 2.4 %, under 3 mV of null over fifteen instances, and array B's channel share is under 1.4 %.
 
-With a known extra junction current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the null lies 58 mV above the crossing at slow_cold, 158 mV at typ and 180 mV at fast_hot (`signoff sim ... monitor --at temp=70 --at junction=1 --samples 0`, run of 2026-12-22). k = 4/3 is the equal-current ratio for the stacked channel factor of slow_cold, but the factor is 3.1 to 3.8 at typ and fast_hot, where k would need to be 1.5 to 1.6. A k of 3/2 would put the null at slow_cold and 70 C 90 mV below the only natural crossing, so it would fail the specification's null-error row, which k = 4/3 meets (32 mV). The junction case stays a listed miss. A stack of three devices in array B would raise and flatten the stack factor, so one k would serve every corner. That change and the trimmed null are left for later work.
+Sense drains sit on the NMOS mirror diodes at 0.05 to 0.2 V. Each mirror device is eight instances of two 2/2 um units. With eight single units the worst null error of 20 samples at slow_cold was 60 mV (null sigma 19 mV), and sixteen units brought it to 52 mV (sigma 14.7 mV). Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input, and every mirror device keeps at least 0.2 V up to the 11.1 uA that enters array A's diode at fast 70 C at zero bias in the junction case. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current. Tying the cascode gates to VCM fixed it. In a deck of the array with the inputs held at VCM (not kept), each copy's offset was within 1.8 % of I_A near the null (3.0 % on the INP copy in the slow natural case), 0.05 to 0.9 % of the differential signal, and the copy gain was 1.09 to 1.25, equal for A and B.
+
+With a known extra current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the null lies 0, 8 and 2 mV from the crossing at slow_cold, typ and fast_hot (`signoff sim ... monitor --at temp=70 --at junction=1 --samples 0`, schematic stage, 2026-12-23). The whole loop in the same case is in section 8.4.
+
+The table below lists the failures met in this redesign.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| Third series device or full-width stack put the slow 70 C null 190 to 200 mV below the crossing | the middle node's drain and source diffusion leaks through the bottom device | narrow, long top device |
+| With k near 2 s/(s + 1) the slow 70 C null lay 57 mV and the junction-case null 26 mV below their crossings | gate current, the bottom source junction and the sense drains' voltage all lower the null | k = 11/6 |
+| `null_error` 60 mV worst of 20 samples at slow_cold | copy mismatch with eight mirror units | sixteen units per mirror device, 52 mV |
+| signoff read 2.0 mV of null error as a figure without its prefix | its missing-prefix check | `as_printed = ["null_error_mv"]` on the monitor bench |
+| Monitor bench at slow 70 C on the extracted stage: inputs' common mode 0.16 V and the null at 0 mV | Newton failed, and ngspice's transient fallback settled in a wrong state | nodesets at mid-rail on VCM and the stage's four nodes |
 
 ## 4 Bias network
 
@@ -58,6 +82,33 @@ The failures below were met while the comparator was designed, with their fixes.
 | Common-mode loop gain of 0.4 dB | CMFB shared the input tail, and the input common mode follows the outputs through Rf | a separate CMFB tail |
 
 The transimpedance gain follows rhigh: 2.71, 4.00 and 5.31 Mohm at fast_hot, typ and slow_cold.
+
+The output stage can source only about 200 nA above its sense-resistor load. At fast 70 C the monitor signal at zero bias is several uA, so in the start-up bench at fast_hot one output sat at VSS, the other was held by its source current, and the common mode stayed 343 mV below VCM. In a deck of the stage alone with a slow current ramp, the loop was lost between 200 and 250 nA. Four clamp devices now turn on with the voltage across each feedback resistor and steer the excess current from the input that receives it to a rail (an lv PMOS to VSS on one input and an lv NMOS from VDD on the other, for each sign). The amplifier stays in its loop, so the common mode stays within 10 mV of VCM up to 8 uA in that deck, and the outputs stop at about 0.75 V of difference at fast_hot. At the null every clamp device is off, and the matched pairs' leakage cancels between the inputs. A clamp from the inputs to each other would not work, because the loop holds the two inputs together. Clamps across the feedback resistors would still draw their current from the output stage.
+
+The clamp's leakage lowers the small-signal transimpedance at fast 70 C (0.85 against 1.57 Mohm a side at 20 nA in that deck), but the monitor signal there is hundreds of times larger per mV of bias than at slow_cold, so by estimate the null moves by well under 1 mV. Every monitor and loop figure below is taken with the clamp in place.
+
+### 6.1 Layout
+
+The OTA and its common-mode sense are drawn by `layout/ota.py` from the kit's PCells, in rows of NMOS bias stacks, drivers with the first-stage loads, the PMOS 2/4 um mirror devices, the input pair and the passives. The input pair is placed A B B A B A A B with dummies at both ends, the common-mode amplifier S R R S with dummies, and the first-stage loads of the two sides are interleaved with equal centroids. Each sense resistor is 38 straight rhigh segments of 32.5 um in series. Terminals rise on Metal2 to Metal3 tracks in the channel above each row, and Metal4 trunks join the channels. The cell is 187 by 156 um (29,237 um2) and passes the kit's KLayout DRC and signoff's LVS (`signoff run signoff/ota.toml`, 2026-12-23). Its wiring adds 964 fF, of which first_p and first_n carry 64 and 71 fF.
+
+The table below lists the failures met while drawing it.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The first open-loop gain bench read -84 dB at typ | its DC feedback went through 1 GH inductors, which ngspice's transient operating point could not settle | the stage's own 2 Mohm and 1.35 pF feedback, with the gain taken as output over input at the pins |
+| Differential margin 57.7 deg at fast_hot in the first layout | first_p and first_n ran on neighbouring tracks over 160 um, 39 fF between them | the two nets at opposite ends of every channel, a 1.2 um track pitch, and the drivers moved into the load rows |
+| Common-mode margin about 16 deg below the schematic at every corner | the kit's rhigh model puts a single instance's body capacitance at its two ends, and 38 segments spread it along the resistor | none, because the schematic drawn as 38 segments already gives 56.4 deg at typ; 50.2 deg at slow_cold remains above 45 |
+
+The extracted figures of `ota_loop`, with the overload clamp in place, are below (`signoff sim signoff/azowellbias.toml ota_loop`, run of 2026-12-23).
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Differential phase margin | 70.1 deg | 80.0 deg | 60.5 deg |
+| Common-mode phase margin | 54.1 deg | 50.2 deg | 59.6 deg |
+| Differential unity-gain frequency | 519 kHz | 557 kHz | 461 kHz |
+| Transimpedance, both sides | 3.85 Mohm | 5.29 Mohm | 2.20 Mohm |
+
+Magic's extraction adds about 2.7 fF of rhigh body capacitance at each segment node, and the kit's rhigh model adds its own as well. Leaving Magic's part out moved the common-mode margin by only 0.6 deg, so the double count is left in.
 
 ## 7 Charge pump and well driver
 
