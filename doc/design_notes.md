@@ -187,6 +187,8 @@ The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23
 
 **Why the budget is out of reach here.** Even with no cost at the edges, the remaining 38 % of the points would take about 4.7 minutes at typ at the cost per point of those runs. The edge rate is set by the delay round the ceiling loop, so fewer edges need a longer delay, and with it more ripple, or a ceiling that clamps linearly instead of limit-cycling, which changes the reviewed architecture. The budget therefore stays open with its best figure above.
 
+In the sign-off run of 2026-12-23, started at 10:28 UTC, with the arrays of section 3 and the extracted OTA, the 5 ms loop runs took 11.0, 8.8 and 14.8 minutes at typ, slow_cold and fast_hot, and the 3 ms runs of the junction case (section 8.4) 10.4, 7.2 and 14.3 minutes, again with eight runs sharing the cores. The whole sign-off run took 23 minutes. At the monitor's null the loop limit-cycles at about 45 edges a millisecond at fast_hot (traced run of 2026-12-23), and each edge takes about 350 time points, so the junction case costs more for each millisecond than the hold at the ceiling. It therefore runs for 3 ms, with its hold window in the last millisecond, which the loop reaches by 1.1 ms at every corner.
+
 ### 8.2 Mismatch at slow_cold
 
 `make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run (2026-12-23, started at 05:59 UTC, 34 minutes of wall time on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.125 to 1.190 (at most 1.5), the highest bias 430.6 to 489.2 mV (at most 500), settling 1.39 to 1.58 ms (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA.
@@ -217,7 +219,7 @@ The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23
 
 ### 8.3 Corner crossings
 
-`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores).
+`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores). That run was made before the sense arrays of section 3, the overload clamp and the drawn OTA, and it has not been repeated since, so the figures below are those of the earlier circuit. Its start-up misses at the two ff crossings had the cause that the clamp removes at fast_hot.
 
 | Row | ff_low_supply | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|
@@ -238,6 +240,22 @@ Both fast corners miss start-up for the cause that fast_hot has: the monitor sig
 |---|---|---|---|---|---|---|---|
 | 0 C | 1.086 | 455.4 mV | 462.1 mV | 1.24 ms | 4.29 mV | 3.50 uA | up |
 | 70 C | 1.117 | 458.4 mV | 465.2 mV | 1.25 ms | 4.38 mV | 3.85 uA | up |
+
+### 8.4 Monitor deciding in closed loop
+
+At every locked corner the loop rests at the ceiling, because no crossing lies inside the range there (section 1), so those runs would read the same with the monitor stuck at up. In the junction case the loop deck adds the known current of the monitor bench's junction case to every sense drain, which moves the crossing to 300 mV at 70 C, and the crossing is read from the swept reference device on its rising branch. The current is taken from the bench's ground. Drawn from the well, its 16 uA at fast 70 C (49.5 nA a unit) pulled VNW 30 mV below VDD with EN low and 331 mV below at release, because neither the zero-bias switch nor the driver at its minimum current is sized for a load that large, and the specified well load is far smaller.
+
+The table below gives the loop in that case (sign-off run of 2026-12-23, 10:28 UTC).
+
+| Figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| Settled bias | 308.5 mV | 300.6 mV | 302.5 mV |
+| Crossing | 300.1 mV | 300.2 mV | 300.1 mV |
+| Ripple | 2.33 mV | 2.74 mV | 2.33 mV |
+| Settling from EN | 0.89 ms | 1.05 ms | 0.70 ms |
+| READY at the end | high | high | high |
+
+The open-loop monitor bench puts the nulls of the same case 8.7, 0.6 and 2.6 mV from the crossing, so the closed loop adds little to the monitor's own error.
 
 ## 9 Supply sequencing
 
