@@ -219,7 +219,7 @@ In the sign-off run of 2026-12-23, started at 10:28 UTC, with the arrays of sect
 
 ### 8.3 Corner crossings
 
-`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores). That run was made before the sense arrays of section 3, the overload clamp and the drawn OTA, and it has not been repeated since, so the figures below are those of the earlier circuit. Its start-up misses at the two ff crossings had the cause that the clamp removes at fast_hot.
+`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores). That run was made before the sense arrays of section 3, the overload clamp and the drawn OTA, and it has not been repeated since, so the figures below are those of the earlier circuit. Its start-up misses at the two ff crossings had the same cause as the miss at fast_hot that the clamp has removed there, but no run shows the crossings mended.
 
 | Row | ff_low_supply | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|
