@@ -66,7 +66,7 @@ sequencing: logic
 # monitor signal is smallest (design review R4 and R7)
 mismatch-slow-cold: logic
 	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 --at ibias_scale=1
-	@for log in build/mismatch/spec/loop/slow_cold_ibias_scale_1.0*/run.log; do \
+	@for log in build/mismatch/spec/loop/slow_cold_ibias_scale_1.0/run.log build/mismatch/spec/loop/slow_cold_ibias_scale_1.0_sample_*/run.log; do \
 	  run=$$(basename $$(dirname $$log)); \
 	  printf '%s' "$$run:"; \
 	  for name in leak_ratio bias_max_mv settle_ms up_at_done iup_done_na; do \

@@ -96,7 +96,7 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make characterise` | splits a sense unit into channel, junction, GIDL and gate current at 0, 27 and 70 C at every corner |
 | `make sequencing` | runs the supply-sequencing bench alone at every corner |
 | `make crossings` | runs each block's short bench at the corner crossings and the loop at typ at 0 and 70 C (design notes, section 8.3) |
-| `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (34 minutes on 8 cores in the run of 2026-12-23; results in the design notes, section 8.2) |
+| `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (27 minutes on 8 cores in the run of 2026-12-23 at 11:44 UTC; results in the design notes, section 8.2) |
 
 ## 5 Layout of the repository
 

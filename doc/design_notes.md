@@ -191,31 +191,33 @@ In the sign-off run of 2026-12-23, started at 10:28 UTC, with the arrays of sect
 
 ### 8.2 Mismatch at slow_cold
 
-`make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run (2026-12-23, started at 05:59 UTC, 34 minutes of wall time on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.125 to 1.190 (at most 1.5), the highest bias 430.6 to 489.2 mV (at most 500), settling 1.39 to 1.58 ms (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA.
+`make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, with the sense arrays of section 3, the overload clamp and the extracted OTA (2026-12-23, started at 11:44 UTC, 27 minutes of wall time on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.129 to 1.184 (at most 1.5), the highest bias 433.5 to 487.2 mV (at most 500), settling 1.39 to 1.62 ms (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. The run of 05:59 UTC on the earlier circuit had given 1.125 to 1.190, 430.6 to 489.2 mV and 1.39 to 1.58 ms.
+
+The table below gives each run.
 
 | Sample | Leakage ratio | Highest bias | Settling | Decision at DONE | IUP at DONE |
 |---|---|---|---|---|---|
-| nominal | 1.160 | 457.2 mV | 1.50 ms | up | 1.90 nA |
-| 1 | 1.156 | 449.6 mV | 1.43 ms | up | 1.84 nA |
-| 2 | 1.177 | 453.2 mV | 1.41 ms | up | 1.88 nA |
-| 3 | 1.145 | 446.7 mV | 1.50 ms | up | 1.85 nA |
-| 4 | 1.137 | 457.9 mV | 1.58 ms | up | 1.91 nA |
-| 5 | 1.149 | 474.1 mV | 1.52 ms | up | 1.95 nA |
-| 6 | 1.142 | 475.5 mV | 1.56 ms | up | 1.94 nA |
-| 7 | 1.164 | 430.7 mV | 1.52 ms | up | 1.79 nA |
-| 8 | 1.144 | 464.8 mV | 1.54 ms | up | 1.93 nA |
-| 9 | 1.128 | 487.0 mV | 1.46 ms | up | 2.04 nA |
-| 10 | 1.190 | 430.6 mV | 1.43 ms | up | 1.77 nA |
-| 11 | 1.165 | 466.5 mV | 1.44 ms | up | 1.96 nA |
-| 12 | 1.156 | 465.6 mV | 1.41 ms | up | 1.95 nA |
-| 13 | 1.125 | 489.2 mV | 1.51 ms | up | 1.97 nA |
-| 14 | 1.140 | 453.7 mV | 1.54 ms | up | 1.92 nA |
-| 15 | 1.158 | 464.1 mV | 1.51 ms | up | 1.87 nA |
-| 16 | 1.180 | 437.2 mV | 1.51 ms | up | 1.80 nA |
-| 17 | 1.178 | 459.2 mV | 1.39 ms | up | 1.92 nA |
-| 18 | 1.161 | 451.4 mV | 1.49 ms | up | 1.87 nA |
-| 19 | 1.139 | 487.9 mV | 1.49 ms | up | 2.01 nA |
-| 20 | 1.162 | 466.3 mV | 1.51 ms | up | 1.94 nA |
+| nominal | 1.155 | 457.2 mV | 1.50 ms | up | 1.90 nA |
+| 1 | 1.161 | 456.9 mV | 1.58 ms | up | 1.84 nA |
+| 2 | 1.158 | 458.2 mV | 1.51 ms | up | 1.88 nA |
+| 3 | 1.182 | 447.8 mV | 1.50 ms | up | 1.85 nA |
+| 4 | 1.147 | 462.9 mV | 1.59 ms | up | 1.91 nA |
+| 5 | 1.172 | 470.8 mV | 1.50 ms | up | 1.95 nA |
+| 6 | 1.170 | 481.5 mV | 1.39 ms | up | 1.94 nA |
+| 7 | 1.184 | 433.5 mV | 1.52 ms | up | 1.79 nA |
+| 8 | 1.152 | 467.1 mV | 1.61 ms | up | 1.93 nA |
+| 9 | 1.129 | 487.2 mV | 1.40 ms | up | 2.04 nA |
+| 10 | 1.175 | 435.2 mV | 1.42 ms | up | 1.77 nA |
+| 11 | 1.143 | 469.7 mV | 1.54 ms | up | 1.96 nA |
+| 12 | 1.156 | 462.3 mV | 1.47 ms | up | 1.95 nA |
+| 13 | 1.138 | 484.8 mV | 1.56 ms | up | 1.97 nA |
+| 14 | 1.163 | 449.6 mV | 1.45 ms | up | 1.92 nA |
+| 15 | 1.145 | 472.8 mV | 1.50 ms | up | 1.87 nA |
+| 16 | 1.162 | 441.6 mV | 1.44 ms | up | 1.80 nA |
+| 17 | 1.146 | 463.3 mV | 1.62 ms | up | 1.92 nA |
+| 18 | 1.171 | 454.0 mV | 1.42 ms | up | 1.87 nA |
+| 19 | 1.179 | 480.1 mV | 1.45 ms | up | 2.01 nA |
+| 20 | 1.174 | 463.6 mV | 1.49 ms | up | 1.94 nA |
 
 ### 8.3 Corner crossings
 
