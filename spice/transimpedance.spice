@@ -19,7 +19,9 @@ xcapacitor    OUT   IN    cap_cmim w=30u l=30u
 * resistor and steers the excess from the input that receives it straight to
 * a rail, so the amplifier stays in its loop and holds the common mode. At
 * the null every device is off, and the matched pairs' leakage cancels
-* between the inputs.
+* between the inputs. 4/0.5 um holds the common mode within 10 mV up to 8 uA
+* at fast 70 C; 2/1 um let it fall 196 mV there, and 16/1 um leaked enough
+* to halve the transimpedance near the null.
 .subckt transimpedance_clamp INP INN OUTP OUTN VDD VSS
 xsink_p       VSS   OUTN  INP   INP  sg13_lv_pmos w=4u l=0.5u
 xsource_n     VDD   OUTP  INN   VSS  sg13_lv_nmos w=4u l=0.5u
