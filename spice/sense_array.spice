@@ -4,9 +4,9 @@
 .subckt sense_array VNW INP INN SA VCM VDD VSS
 
 * ---- array A: single off devices -------------------------------------------
-* One unit is the reference device. Sixty units carry 24 nA at slow 70 C at
-* the top of the range, above the 20 nA floor, and 8.4 uA at fast 70 C at
-* zero bias.
+* One unit is the reference device. Sixty-four units carry 25.6 nA at slow
+* 70 C at the top of the range, above the 20 nA floor, and 8.8 uA at fast
+* 70 C at zero bias.
 * Four units share an instance to keep the loop's device count down. The kit
 * draws its W and L offsets once an instance, which overstates their spread,
 * but the 2 nm L offset moves a unit by only 2 %.
@@ -25,6 +25,7 @@ xa12 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
 xa13 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
 xa14 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
 xa15 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
+xa16 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
 
 * ---- array B: stacked off units --------------------------------------------
 * The bottom device is the reference device, so its drain junction matches a
@@ -33,10 +34,12 @@ xa15 sa    VDD   VDD   VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=4
 * to the middle node. A full-size top device, or a third one, put its own
 * drain there, and that junction current pulled the slow 70 C null 190 to
 * 200 mV below the crossing.
-* 110 stacked units against 60 single ones set k = 11/6. The stack factor
-* alone asks for nearly 2, but the bottom device's source junction, the gate
-* current and the sense drains' voltage all lower the null, and 11/6 balances
-* them over the corners.
+* 110 stacked units against 64 single ones set k = 55/32. Array B senses
+* both junctions of its bottom device, the source's through the middle node,
+* while array A's source junctions drain to VDD unsensed (18 % at the
+* crossing). That, the gate current and the sense drains' voltage pull k below
+* the stack factor's 2. At k = 11/6 the junction-case null lay 25 to 51 mV
+* below the crossing.
 xbt1  mid1  VDD   VDD   VNW  sg13_lv_pmos w=5u  l=1u    ng=1  m=5
 xbb1  sb    VDD   mid1  VNW  sg13_lv_pmos w=80u l=0.13u ng=16 m=5
 xbt2  mid2  VDD   VDD   VNW  sg13_lv_pmos w=5u  l=1u    ng=1  m=5
