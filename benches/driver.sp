@@ -8,11 +8,11 @@ driver: well driver floor, tracking, ceiling shift and supply steps
 * Supplies
 * ----------------------------------------------------------------------------
 * VDDIO rises by 100 mV at 2.8 ms and VDD falls by 100 mV at 3.1 ms, and
-* returns at 3.5 ms. From 3.7 ms VDD steps by 120 mV in 10 us and back after
+* returns at 3.5 ms. From 3.8 ms VDD steps by 120 mV in 10 us and back after
 * 300 us, falling first where the supply range allows (design review D4).
 .param fast_step={vdd > 1.199 ? -0.12 : 0.12}
 vdd   vdd   0 pwl(0 {vdd}   3100u {vdd}   3150u {vdd-0.1} 3500u {vdd-0.1} 3550u {vdd}
-+                 3700u {vdd} 3710u {vdd+fast_step} 4000u {vdd+fast_step} 4010u {vdd})
++                 3800u {vdd} 3810u {vdd+fast_step} 4100u {vdd+fast_step} 4110u {vdd})
 vddio vddio 0 pwl(0 {vddio} 2800u {vddio} 2850u {vddio+0.1})
 
 * ----------------------------------------------------------------------------
@@ -45,7 +45,11 @@ vrel  relsrc 0 pwl(0 0 50u 0 50.1u {vdd})
 rrel  relsrc rel 10k
 
 * VHOLD offset above VDD: floor, ramp to 250 mV, 20 mV step, ramp to 455 mV
-vhold vhsrc vdd pwl(0 0 700u 0 1325u 0.25 1700u 0.25 1701u 0.27 2000u 0.27 2462u 0.455)
+* The fast step starts from 480 mV, near the highest bias that the loop
+* reaches at the ceiling (471 mV at the locked corners, 487 mV in the slow_cold
+* mismatch run). VHOLD moves there at the pump's fast gear of 0.4 mV/us.
+vhold vhsrc vdd pwl(0 0 700u 0 1325u 0.25 1700u 0.25 1701u 0.27 2000u 0.27 2462u 0.455
++                   3560u 0.455 3622.5u 0.48)
 rhold vhsrc vhold 100k
 
 * ----------------------------------------------------------------------------
@@ -61,7 +65,7 @@ cfloor floor 0 5f
 .control
 set num_threads=1
 save v(vnw) v(vdd) v(vhold) v(floor) v(ceilp) v(ceiln) i(vdd) i(vddio)
-tran 0.5u 4300u
+tran 0.5u 4400u
 let bias = v(vnw) - v(vdd)
 let gap = v(ceilp) - v(ceiln)
 
@@ -92,8 +96,9 @@ meas tran io_min min bias from=2800u to=3100u
 meas tran vdd_ref avg bias from=3050u to=3100u
 meas tran vdd_max max bias from=3100u to=3500u
 meas tran vdd_min min bias from=3100u to=3500u
-meas tran fast_max max bias from=3700u to=4300u
-meas tran fast_min min bias from=3700u to=4300u
+meas tran fast_start avg bias from=3750u to=3800u
+meas tran fast_max max bias from=3800u to=4400u
+meas tran fast_min min bias from=3800u to=4400u
 
 let floor_mv = floor_v*1e3
 let floor_flag = floor_flag_v
@@ -122,6 +127,8 @@ echo "vdd_fast_max_mv = $&vdd_fast_max_mv"
 echo "vdd_fast_min_mv = $&vdd_fast_min_mv"
 echo "iq_drv_vdd_ua = $&iq_drv_vdd_ua"
 echo "iq_drv_vddio_ua = $&iq_drv_vddio_ua"
+let fast_start_mv = fast_start*1e3
 echo "info: step $&step_mv mV, bias at ceiling check $&ceil_bias V"
+echo "info: fast step from a held bias of $&fast_start_mv mV"
 .endc
 .end

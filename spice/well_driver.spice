@@ -105,9 +105,23 @@ xclamp1  cl1   cl1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
 xclamp2  cl2   cl2   cl1   cl1   sg13_hv_pmos w=1u l=4u
 xclamp   VSS   cl2   vc    vc    sg13_hv_pmos w=1u l=16u
 
-* release low, 5 nA pushes the integrator into its clamp
+* EN low, 5 nA pushes the integrator into its clamp
 xrelsrc  relf  pb    VDDIO VDDIO sg13_hv_pmos w=1u l=8u
-xrelsw   vc    rlh   relf  VDDIO sg13_hv_pmos w=0.5u l=0.5u
+xrelsw   vc    enh   relf  VDDIO sg13_hv_pmos w=0.5u l=0.5u
+
+* wind-up between EN and release
+* The zero-bias switch still holds VNW at VDD, so the integrator would see no
+* error. A 20 nA pull on vc makes it regulate about 8 mV above VHOLD instead,
+* so at release the driver already carries the well's load with some excess,
+* and the release kick below covers the rest of its offset. The tail is
+* raised to 54 nA meanwhile, so the wind-up takes about 50 us, well inside
+* the shortest DONE delay.
+xwind1   vc    enh   wind1 VSS   sg13_hv_nmos w=0.5u l=0.5u
+xwind2   wind1 rll   wind2 VSS   sg13_hv_nmos w=0.5u l=0.5u
+xwind    wind2 IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=2
+xboost1  itail enh   boost1 VSS  sg13_hv_nmos w=0.5u l=0.5u
+xboost2  boost1 rll  boost2 VSS  sg13_hv_nmos w=0.5u l=0.5u
+xboost   boost2 IBN  VSS   VSS   sg13_hv_nmos w=2u l=10u m=5
 
 * ----------------------------------------------------------------------------
 * Pull-down sink from VNW into VDD
@@ -127,39 +141,54 @@ xsink    VNW   snkg  VDD   VSS   sg13_hv_nmos w=1u l=2.3u
 * ----------------------------------------------------------------------------
 * When VDD falls fast, VHOLD follows it through its capacitor and the sum node
 * clips, so the driver can only drop to its minimum. This pair then compares
-* VNW with VHOLD on its own, and above about 15 mV of error a sink from VNW
-* into VDD grows with the error. Below that an offset of 40 nA holds it off,
-* so it carries under 1 nA while the regulator holds (driver bench, typ).
-* 200 nA tail, twenty units; the rectifier node charges from this current
-xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=20
-* pair devices of the proportional path's size, so the two pairs see the same
-* input range
-xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=2u l=4u
-xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=2u l=4u
-* unity mirrors of the proportional path's units: the VNW side into qneg, the
-* VHOLD side out of it through the nA NMOS unit
-xqdio1   qd1   qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
-xqout1   qm    qd1   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
-xqdio2   qd2   qd2   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
-xqout2   qneg  qd2   VDDIO VDDIO sg13_hv_pmos w=1u l=4u
+* VNW with VHOLD on its own, and above about 2.5 mV of error a sink from VNW
+* into VDD grows with the error, 300 times the error current above a 10 nA
+* offset. A 120 mV fall in 10 us into 213 pF needs 2.6 uA of it.
+xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=30
+xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=4u l=8u
+xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=4u l=8u
+
+* unity mirrors, VNW side into qneg, VHOLD side out of it
+xqdio1   qd1   qd1   VDDIO VDDIO sg13_hv_pmos w=2u l=8u
+xqout1   qm    qd1   VDDIO VDDIO sg13_hv_pmos w=2u l=8u
+xqdio2   qd2   qd2   VDDIO VDDIO sg13_hv_pmos w=2u l=8u
+xqout2   qneg  qd2   VDDIO VDDIO sg13_hv_pmos w=2u l=8u
 xqmdio   qm    qm    VSS   VSS   sg13_hv_nmos w=2u l=10u
 xqmout   qneg  qm    VSS   VSS   sg13_hv_nmos w=2u l=10u
-* offset, four 10 nA units
-xqoff    qneg  IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=4
-* The diode takes what is left, the error current above the offset. The
-* rectifier devices are small, because qneg starts each event from VSS.
+
+* offset, one 10 nA unit
+xqoff    qneg  IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u
+
+* rectifier, the error current above the offset
 xqndio   qneg  qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
-* 1 : 10 into the replica branch, so ten times the error current charges the
-* gates of the 300 sink units
-xqnout   qs    qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
-* short PMOS units, for a small gate node at up to 1.6 uA in the replica branch
-xqsdio   qs    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
+
+* rectifier clamp
+* Left alone, qneg falls to VSS between events and took 1.5 us to climb back
+* to the diode's threshold. The follower supplies the deficit instead and
+* holds qneg near that threshold. It and the rectifier diode form a
+* translinear loop with the replica stack, so the diode keeps about 0.1 nA,
+* which is 30 nA in the sink, and takes over smoothly as the deficit vanishes.
+xqclf    VDD   qcb   qneg  VSS   sg13_hv_nmos w=1u l=1u
+xqcr2    qcb   qcb   qcm   VSS   sg13_hv_nmos w=1u l=1u
+xqcr1    qcm   qcm   VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
+xqcsrc   qcb   pb    VDDIO VDDIO sg13_hv_pmos w=1u l=20u
+
+* gain of 300 to the sink, 2 : 10 : 30
+xqnout   qs    qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u m=2
+xqsdio   qs    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=2
 xqsout   qg    qs    VDDIO VDDIO sg13_hv_pmos w=1u l=1u m=10
-* replica of ten units with its source at VDD, and the sink of 300, so the
-* sink is 300 times the error current: 9 nA above the offset for the 2.6 uA
-* of a 120 mV fall in 10 us into 213 pF, and up to 48 uA
-xqrep    qg    qg    VDD   VSS   sg13_hv_nmos w=1u l=1u m=10
-xqsink   VNW   qg    VDD   VSS   sg13_hv_nmos w=1u l=1u m=300
+* short units, so the sink's gate is only 80 um2
+xqrep    qg    qg    VDD   VSS   sg13_hv_nmos w=1u l=0.5u m=5
+xqsink   VNW   qg    VDD   VSS   sg13_hv_nmos w=1u l=0.5u m=150
+
+* integrator wind-down
+* The pair's offset against the integrator's is several mV, more than the
+* 2.5 mV threshold. Where the integrator holds VNW above the threshold, it
+* would wind the driver up against the sink without limit. A copy of the
+* rectified current pushes vc up through the integrator's mirror, so it
+* balances the integrator at a few hundred nA of sink, and it also winds the
+* driver down after release and after each fall.
+xqinj    id2   qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
 
 * ----------------------------------------------------------------------------
 * Floor flag
@@ -178,14 +207,26 @@ xfb2p    FLOOR flb   VDD   VDD   sg13_lv_pmos w=1u   l=0.5u
 * ----------------------------------------------------------------------------
 * Release switches and hold capacitor
 * ----------------------------------------------------------------------------
-* zero-bias switch, sized to hold VNW at VDD against the 200 nA minimum
+* zero-bias switch, 8.4 uA at 6.3 mV at ff 70 C
 * Its own n-well is tied to VNW: in the driver well it had 2 V of reverse body
 * bias and could not turn on from VDD. The gate is low (on) while release is
-* low or VDDIO is missing, and at VDDIO (off) once released.
-xzero    VNW   rlh   VDD   VNW   sg13_hv_pmos w=4u l=0.5u
-xpreset  VHOLD rlh   VDD   well  sg13_hv_pmos w=1u l=0.5u
+* low or VDDIO is missing, and at VDDIO (off) once released. It is sized for
+* the junction case's sense-array load, which comes out of VNW.
+xzero    VNW   rlh   VDD   VNW   sg13_hv_pmos w=20u l=0.5u
+
+* VHOLD preset, in the same well as the zero-bias switch
+* In the driver well its threshold rose with 2 V of body bias, and at ss and
+* 70 C it left VHOLD 14 mV below VDD.
+xpreset  VHOLD rlh   VDD   VNW   sg13_hv_pmos w=1u l=0.5u
+
 * 10 pF to VDD: 4 nA slews 0.4 mV/us
 xhold    VHOLD VDD   cap_cmim w=81.6u l=81.6u
+
+* release kick, 74 fF from the release gate
+* rlh rises by about 2.7 V after the preset opens, so VHOLD starts 20 to
+* 25 mV above VDD, and the regulator's offset cannot settle VNW below VDD
+* before the pump moves VHOLD.
+xkick    VHOLD rlh   cap_cmim w=7u l=7u
 
 * ----------------------------------------------------------------------------
 * Ceiling level shift
