@@ -70,7 +70,9 @@ vmeter_p   copies_p  inp  0
 vmeter_n   copies_n  inn  0
 
 * Newton started from zero fails on the copies' diodes and on the high-gain
-* loop. These start it near the working point.
+* loop. These start it near the working point. The inner names are the
+* schematic's, which signoff renames to the extracted ota's (xota.xcore_tail);
+* without them the operating point was lost at typ and slow_cold.
 .nodeset v(source_p)={vdd-0.4} v(source_n)={vdd-0.4} v(sink_p)=0.25 v(sink_n)=0.25 v(inp)={vdd/2} v(inn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
 + v(loadp)={vdd/2} v(loadn)={vdd/2} v(sense)={vdd/2} v(gate)={vdd/2}
 + v(ibn)=0.2 v(xota.xcore.bias_p)={vdd-0.37} v(xota.xcore.load_bias)=0.2

@@ -49,6 +49,10 @@ xpump  up down fast vhold ibn vdd vddio 0 charge_pump
 
 .ic v(vhold)={vdd+0.1}
 
+* UP's level shifter is a latch, and Newton from zero found no operating
+* point with UP low at slow_cold. Every sweep starts from its UP-low state.
+.nodeset v(xpump.uph)=0 v(xpump.upl)={vddio}
+
 .control
 set num_threads=1
 
