@@ -8,13 +8,13 @@ KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
 JOBS        ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic layout layout-image loop characterise sequencing mismatch-slow-cold crossings test signoff check clean
+.PHONY: all logic layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall test signoff check clean
 
 # Whole loop at the typical corner, with its figures
 all: logic loop
 
-loop: logic
-	signoff sim $(CONFIG) loop --corner typ
+loop: logic layout
+	signoff sim $(CONFIG) loop --corner typ --at ibias_scale=1 --at junction=0 --at temp=27
 
 # ---- control logic ----------------------------------------------------------
 logic: build/logic/bias_control.spice
@@ -62,27 +62,52 @@ sequencing: logic
 	signoff sim $(CONFIG) sequencing --corner slow_cold
 	signoff sim $(CONFIG) sequencing --corner fast_hot
 
-# Twenty fixed-seed mismatch samples of the whole loop at slow_cold, where the
-# monitor signal is smallest (design review R4 and R7)
-mismatch-slow-cold: logic
-	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 --at ibias_scale=1
-	@for log in build/mismatch/spec/loop/slow_cold_ibias_scale_1.0/run.log build/mismatch/spec/loop/slow_cold_ibias_scale_1.0_sample_*/run.log; do \
-	  run=$$(basename $$(dirname $$log)); \
-	  printf '%s' "$$run:"; \
-	  for name in leak_ratio bias_max_mv settle_ms up_at_done iup_done_na; do \
+# Prints the named figures of each run folder under a signoff sim output,
+# and fails where a run or a figure is missing: $(call figures,FOLDER,RUNS,NAMES)
+define figures
+	@for run in $(2); do \
+	  log=$(1)/spec/loop/$$run/run.log; \
+	  test -s $$log || { echo "no log for $$run"; exit 1; }; \
+	  printf '%s:' $$run; \
+	  for name in $(3); do \
 	    value=$$(sed -n "s/^$$name = //p" $$log); \
 	    test -n "$$value" || { echo " no $$name"; exit 1; }; \
 	    printf ' %s %s' $$name "$$value"; \
 	  done; \
 	  echo; \
 	done
+endef
 
-# The blocks' short benches at the corner crossings, and the loop at typ at 0
-# and 70 C (not in CI). slow_cold is already ss at 1.08 V and 0 C.
+# Twenty fixed-seed mismatch samples of the whole loop at slow_cold, where the
+# monitor signal is smallest (design review R4 and R7). Every parameter that
+# a row sets is given, so that only the plain loop runs.
+PLAIN := --at ibias_scale=1 --at junction=0
+MISMATCH_RUNS := slow_cold_ibias_scale_1.0_junction_0.0_temp_0.0 $(foreach n,1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20,slow_cold_ibias_scale_1.0_junction_0.0_temp_0.0_sample_$(n))
+mismatch-slow-cold: logic layout
+	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 $(PLAIN) --at temp=0
+	$(call figures,build/mismatch,$(MISMATCH_RUNS),leak_ratio bias_max_mv settle_ms up_at_done iup_done_na)
+
+# The blocks' short benches at the corner crossings, the loop at typ at 0 and
+# 70 C, and the loop at slow_cold beside ss_passives_bcs, which hold the same
+# device at the same temperature and must read the same settled leakage
+# (design review E6). Not in CI. slow_cold is already ss at 1.08 V and 0 C.
 CROSSINGS := signoff/crossings/azowellbias-crossings.toml
-crossings: logic
+COLD_RUNS := $(foreach c,typ_cold slow_cold ss_passives_bcs,$(c)_ibias_scale_1.0_junction_0.0_temp_0.0)
+crossings: logic layout
 	signoff sim -j $(JOBS) --samples 0 --out build/crossings $(CROSSINGS) comparator pump driver driver_loop ota_loop monitor startup reference --corner ff_low_supply,ss_passives_bcs,ff_passives_wcs
-	signoff sim -j $(JOBS) --out build/crossings-loop $(CROSSINGS) loop --corner typ_cold,typ_hot --at ibias_scale=1
+	signoff sim -j $(JOBS) --out build/crossings-cold $(CROSSINGS) loop --corner typ_cold,slow_cold,ss_passives_bcs $(PLAIN) --at temp=0
+	signoff sim -j $(JOBS) --out build/crossings-hot $(CROSSINGS) loop --corner typ_hot $(PLAIN) --at temp=70
+	$(call figures,build/crossings-cold,$(COLD_RUNS),bias_mv bias_max_mv leak_settled_pa leak_min_pa leak_ratio)
+	$(call figures,build/crossings-hot,typ_hot_ibias_scale_1.0_junction_0.0_temp_70.0,bias_mv bias_max_mv leak_settled_pa leak_min_pa leak_ratio)
+
+# A 120 mV VDD fall in 10 us at 1.8 ms, from the bias that the whole loop
+# holds, at typ and fast_hot (design review E1). Not in CI.
+FALL := --at vdd_fall=0.12 $(PLAIN)
+vdd-fall: logic layout
+	signoff sim --out build/vdd-fall-typ $(CONFIG) loop --corner typ $(FALL) --at temp=27
+	signoff sim --out build/vdd-fall-fast-hot $(CONFIG) loop --corner fast_hot $(FALL) --at temp=70
+	$(call figures,build/vdd-fall-typ,typ_ibias_scale_1.0_junction_0.0_temp_27.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
+	$(call figures,build/vdd-fall-fast-hot,fast_hot_ibias_scale_1.0_junction_0.0_temp_70.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
 
 # ---- tests and sign-off -----------------------------------------------------
 test:
