@@ -10,11 +10,15 @@ export TMPDIR := /tmp
 
 .PHONY: all logic layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall test signoff check clean
 
+# Every parameter that a row sets is given, so that only the plain loop runs
+# and not the other cases of its rows.
+PLAIN := --at ibias_scale=1 --at junction=0 --at stop=0.0021
+
 # Whole loop at the typical corner, with its figures
 all: logic loop
 
 loop: logic layout
-	signoff sim $(CONFIG) loop --corner typ --at ibias_scale=1 --at junction=0 --at temp=27
+	signoff sim $(CONFIG) loop --corner typ $(PLAIN) --at temp=27
 
 # ---- control logic ----------------------------------------------------------
 logic: build/logic/bias_control.spice
@@ -79,10 +83,8 @@ define figures
 endef
 
 # Twenty fixed-seed mismatch samples of the whole loop at slow_cold, where the
-# monitor signal is smallest (design review R4 and R7). Every parameter that
-# a row sets is given, so that only the plain loop runs.
-PLAIN := --at ibias_scale=1 --at junction=0
-MISMATCH_RUNS := slow_cold_ibias_scale_1.0_junction_0.0_temp_0.0 $(foreach n,1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20,slow_cold_ibias_scale_1.0_junction_0.0_temp_0.0_sample_$(n))
+# monitor signal is smallest (design review R4 and R7).
+MISMATCH_RUNS := slow_cold_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_0.0 $(foreach n,1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20,slow_cold_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_0.0_sample_$(n))
 mismatch-slow-cold: logic layout
 	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 $(PLAIN) --at temp=0
 	$(call figures,build/mismatch,$(MISMATCH_RUNS),leak_ratio bias_max_mv settle_ms up_at_done iup_done_na)
@@ -92,22 +94,26 @@ mismatch-slow-cold: logic layout
 # device at the same temperature and must read the same settled leakage
 # (design review E6). Not in CI. slow_cold is already ss at 1.08 V and 0 C.
 CROSSINGS := signoff/crossings/azowellbias-crossings.toml
-COLD_RUNS := $(foreach c,typ_cold slow_cold ss_passives_bcs,$(c)_ibias_scale_1.0_junction_0.0_temp_0.0)
+COLD_RUNS := $(foreach c,typ_cold slow_cold ss_passives_bcs,$(c)_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_0.0)
 crossings: logic layout
-	signoff sim -j $(JOBS) --samples 0 --out build/crossings $(CROSSINGS) comparator pump driver driver_loop ota_loop monitor startup reference --corner ff_low_supply,ss_passives_bcs,ff_passives_wcs
+	signoff sim -j $(JOBS) --samples 0 --out build/crossings $(CROSSINGS) comparator pump driver driver_loop driver_release ota_loop monitor startup reference --corner ff_low_supply,ss_passives_bcs,ff_passives_wcs
+	signoff sim -j $(JOBS) --samples 0 --out build/crossings-junction $(CROSSINGS) monitor --corner ff_low_supply,ss_passives_bcs,ff_passives_wcs --at temp=70 --at junction=1
 	signoff sim -j $(JOBS) --out build/crossings-cold $(CROSSINGS) loop --corner typ_cold,slow_cold,ss_passives_bcs $(PLAIN) --at temp=0
 	signoff sim -j $(JOBS) --out build/crossings-hot $(CROSSINGS) loop --corner typ_hot $(PLAIN) --at temp=70
 	$(call figures,build/crossings-cold,$(COLD_RUNS),bias_mv bias_max_mv leak_settled_pa leak_min_pa leak_ratio)
-	$(call figures,build/crossings-hot,typ_hot_ibias_scale_1.0_junction_0.0_temp_70.0,bias_mv bias_max_mv leak_settled_pa leak_min_pa leak_ratio)
+	$(call figures,build/crossings-hot,typ_hot_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_70.0,bias_mv bias_max_mv leak_settled_pa leak_min_pa leak_ratio)
 
 # A 120 mV VDD fall in 10 us at 1.8 ms, from the bias that the whole loop
-# holds, at typ and fast_hot (design review E1). Not in CI.
+# holds, at typ and fast_hot (design review E1). Not in CI. signoff sim also
+# judges the loop's rows on these runs, and the fall inside the hold window
+# misses the ripple and leakage rows, so its exit status is printed and not
+# used; the figures below fail where a run or a figure is missing.
 FALL := --at vdd_fall=0.12 $(PLAIN)
 vdd-fall: logic layout
-	signoff sim --out build/vdd-fall-typ $(CONFIG) loop --corner typ $(FALL) --at temp=27
-	signoff sim --out build/vdd-fall-fast-hot $(CONFIG) loop --corner fast_hot $(FALL) --at temp=70
-	$(call figures,build/vdd-fall-typ,typ_ibias_scale_1.0_junction_0.0_temp_27.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
-	$(call figures,build/vdd-fall-fast-hot,fast_hot_ibias_scale_1.0_junction_0.0_temp_70.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
+	-signoff sim --out build/vdd-fall-typ $(CONFIG) loop --corner typ $(FALL) --at temp=27
+	-signoff sim --out build/vdd-fall-fast-hot $(CONFIG) loop --corner fast_hot $(FALL) --at temp=70
+	$(call figures,build/vdd-fall-typ,typ_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_27.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
+	$(call figures,build/vdd-fall-fast-hot,fast_hot_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_70.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
 
 # ---- tests and sign-off -----------------------------------------------------
 test:

@@ -3,8 +3,8 @@
 * Sense unit and stacked unit as drawn in the sense array, drains at VSS as
 * in an off logic gate. The components come from the PSP operating-point
 * outputs of the single device: channel (ids), junction (ijd + ijs), GIDL
-* (igidl + igisl) and gate (igd + igs + igb). The monitor column is 60
-* single units against 110 stacked ones (k = 11/6), without the up-bias.
+* (igidl + igisl) and gate (igd + igs + igb). The monitor column is 64
+* single units against 110 stacked ones (k = 55/32), without the up-bias.
 * ----------------------------------------------------------------------------
 vdd     vdd 0 {vdd}
 vbias   nw  vdd 0
@@ -32,7 +32,7 @@ let gidl     = abs(@n.xa.nsg13_lv_pmos[igidl]) + abs(@n.xa.nsg13_lv_pmos[igisl])
 let gate     = abs(@n.xa.nsg13_lv_pmos[igd]) + abs(@n.xa.nsg13_lv_pmos[igs]) + abs(@n.xa.nsg13_lv_pmos[igb])
 let total    = channel + junction + gidl + gate
 let stack    = abs(i(vsingle)) / abs(i(vstack))
-let monitor  = 60 * abs(i(vsingle)) - 110 * abs(i(vstack))
+let monitor  = 64 * abs(i(vsingle)) - 110 * abs(i(vstack))
 let bias     = v(nw) - v(vdd)
 
 * channel stack factor, through the top device

@@ -1,7 +1,7 @@
 * monitor.sp  open-loop monitor null against the sense devices' crossing
 * ----------------------------------------------------------------------------
 * The loop is open. Once the supplies and the stage are up, at 0.2 ms, the
-* well is swept through 1 kohm at 0.5 mV/us from VDD to VDD + 0.5 V and back
+* well is swept through 1 kohm at 1 mV/us from VDD to VDD + 0.55 V and back
 * down. The null is the mean of the bias where the decision turns down on the
 * rising branch and up on the falling one, so the ramp's displacement
 * current, the stage's lag and the comparator's hysteresis cancel. A DC sweep
@@ -9,17 +9,18 @@
 * a transient one that settled in a wrong state at slow 70 C.
 * A sense unit in the same well is split by its PSP operating-point outputs
 * into channel and junction current; the crossing is taken on the rising
-* branch. Where either the crossing or the null lies outside the swept span it
-* is clipped to the span's end on its side, so the figure is the distance
-* between where each would put the bias.
+* branch. Where either the crossing or the null lies above the range, VDD +
+* 0.5 V, or outside the swept span, it is clipped to that end, so the figure
+* is the distance between where each would put the bias. The sweep runs 50 mV
+* past the range so that a null near its top, as at slow 70 C, turns before
+* the falling branch begins: swept only to 0.5 V, that null read 9 mV low at
+* 1 mV/us and needed 0.5 mV/us.
 * With junction = 1 every sense unit and the split unit get a known extra
 * junction current, which moves the crossing to 300 mV. It equals the channel
 * less junction current of a unit held at 300 mV, comes out of VNW and splits
-* between drain and source in that unit's own ratio. The sweep then spans 150
-* to 450 mV at 1 mV/us, so a null more than 80 mV from the crossing still
-* reads as an error of that size or more. The natural case keeps the slower
-* sweep because its null, near the top of the range at slow 70 C, read 9 mV
-* lower at 1 mV/us, where the junction case moved by under 0.5 mV.
+* between drain and source in that unit's own ratio. The sweep then spans 200
+* to 400 mV, so a null more than 80 mV from the crossing still reads as an
+* error of that size or more.
 * ----------------------------------------------------------------------------
 .include ../spice/transimpedance.spice
 .include ibias_reference.spice
@@ -39,13 +40,16 @@ xl3 ib_driver  ib_driver  VSS VSS sg13_lv_nmos w=1u l=4u
 xl4 ib_shift   ib_shift   VSS VSS sg13_lv_nmos w=1u l=4u
 
 * well, ramped up and back down
-.param sweep_low={junction > 0.5 ? 0.15 : 0}
-.param sweep_high={junction > 0.5 ? 0.45 : 0.5}
-.param sweep_time={junction > 0.5 ? 1m : 2m}   $ seconds a volt
+.param sweep_low={junction > 0.5 ? 0.2 : 0}
+.param sweep_high={junction > 0.5 ? 0.4 : 0.55}
+.param sweep_time=1m                           $ seconds a volt
+.param range_high={sweep_high < 0.5 ? sweep_high : 0.5}
+.param range_top={200u + (range_high - sweep_low) * sweep_time}
+.csparam range_mv={range_high * 1000} t_range_top={range_top}
 .param rise_end={200u + (sweep_high - sweep_low) * sweep_time}
 .param fall_end={rise_end + (sweep_high - sweep_low) * sweep_time}
 .csparam t_rise_end={rise_end} t_fall_end={fall_end} sweep_seconds={sweep_time}
-.csparam low_mv={sweep_low * 1000} high_mv={sweep_high * 1000}
+.csparam low_mv={sweep_low * 1000}
 vwell   well_src VDD pwl(0 {sweep_low} 200u {sweep_low} {rise_end} {sweep_high} {fall_end} {sweep_low})
 rwell   well_src VNW 1k
 
@@ -104,9 +108,14 @@ iextra_m20  VNW xsense.mid20  0
 iextra_m21  VNW xsense.mid21  0
 iextra_m22  VNW xsense.mid22  0
 
-* The time step is held to 1 us, so the local error test is loosened. At the
+* The largest time step is 1 us on the natural case's sweep and 0.5 us on
+* the junction case's, so the local error test is loosened. At the
 * configuration's trtol a run took a third longer for the same null within
-* 0.1 mV.
+* 0.1 mV. With 1 us steps one junction-case sample at typ stopped with
+* "timestep too small" at a decision edge, and with 2 us two natural-case
+* samples at slow_cold did; a reltol of 1e-3 did the same at slow 70 C.
+.param max_step={junction > 0.5 ? 0.5u : 1u}
+.csparam max_step={max_step}
 .option trtol=30
 
 .control
@@ -182,7 +191,7 @@ echo "drain_share_pct = $&share_pct"
 echo "top_diffusion_pct = $&top_pct"
 set extra_value = $&extra
 
-tran 1u $&t_fall_end 0 1u uic
+tran 1u $&t_fall_end 0 $&max_step uic
 
 let bias     = v(VNW) - v(VDD)
 let channel  = abs(@n.xunit.nsg13_lv_pmos[ids])
@@ -193,22 +202,25 @@ let up       = v(monitor_up) gt half
 let rising   = (time ge 200u) * (time le t_rise_end)
 let falling  = (time gt t_rise_end)
 
-* crossing on the rising branch, the span's top where there is none
+* crossing on the rising branch, the range's top where there is none or
+* where it lies above
 let crossed = rising * (channel le junction)
 let t_cross = vecmin(crossed * time + (1 - crossed) * 1)
-let crossing_inside = t_cross lt 1
-let crossing_mv = high_mv
-if crossing_inside
+let crossing_mv = range_mv
+if t_cross lt 1
   let crossing_mv = vecmax(rising * (time le t_cross) * bias) * 1000
 end
+let crossing_inside = crossing_mv lt range_mv
+let crossing_mv = crossing_inside ? crossing_mv : range_mv
 
-* turning points, clipped to the span's ends
+* turning points, clipped to the range's top and the span's bottom
 let turned_down = rising * (1 - up)
 let t_down = vecmin(turned_down * time + (1 - turned_down) * 1)
-let null_rising_mv = high_mv
+let null_rising_mv = range_mv
 if t_down lt 1
   let null_rising_mv = vecmax(rising * (time le t_down) * bias) * 1000
 end
+let null_rising_mv = (null_rising_mv lt range_mv) ? null_rising_mv : range_mv
 let turned_up = falling * up
 let t_up = vecmin(turned_up * time + (1 - turned_up) * 1)
 let null_falling_mv = low_mv
@@ -216,8 +228,9 @@ if t_up lt 1
   let before = falling * (time le t_up)
   let null_falling_mv = vecmin(before * bias + (1 - before) * 1) * 1000
 end
+let null_falling_mv = (null_falling_mv lt range_mv) ? null_falling_mv : range_mv
 let null_mv = (null_rising_mv + null_falling_mv) / 2
-let null_inside = (t_down lt 1) * (t_up lt 1)
+let null_inside = (t_down lt 1) * (t_up lt 1) * (null_rising_mv lt range_mv)
 let null_error_mv = abs(null_mv - crossing_mv)
 let branch_gap_mv = null_rising_mv - null_falling_mv
 
@@ -250,7 +263,8 @@ echo "input_cm_v = $&input_cm_v"
 echo "null_error_mv = $&null_error_mv"
 echo "up_at_zero = $&up_at_zero"
 
-* array A current at both ends of the span
+* array A current at both ends of the range, or of the span where it is
+* narrower
 * A PSP drain terminal carries ids - ijd - igd + igidl in these signs.
 let array_a = 0 * bias
 let array_a = array_a + @n.xsense.xa1.nsg13_lv_pmos[ids] - @n.xsense.xa1.nsg13_lv_pmos[ijd] - @n.xsense.xa1.nsg13_lv_pmos[igd] + @n.xsense.xa1.nsg13_lv_pmos[igidl]
@@ -270,7 +284,7 @@ let array_a = array_a + @n.xsense.xa14.nsg13_lv_pmos[ids] - @n.xsense.xa14.nsg13
 let array_a = array_a + @n.xsense.xa15.nsg13_lv_pmos[ids] - @n.xsense.xa15.nsg13_lv_pmos[ijd] - @n.xsense.xa15.nsg13_lv_pmos[igd] + @n.xsense.xa15.nsg13_lv_pmos[igidl]
 let array_a = array_a + @n.xsense.xa16.nsg13_lv_pmos[ids] - @n.xsense.xa16.nsg13_lv_pmos[ijd] - @n.xsense.xa16.nsg13_lv_pmos[igd] + @n.xsense.xa16.nsg13_lv_pmos[igidl]
 meas tran array_a_zero find array_a at=199u
-meas tran array_a_top find array_a at=$&t_rise_end
+meas tran array_a_top find array_a at=$&t_range_top
 let array_a_na = array_a_top * 1e9
 let array_a_zero_ua = array_a_zero * 1e6
 echo "array_a_na = $&array_a_na"

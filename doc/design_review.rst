@@ -5,7 +5,7 @@ azowellbias design review findings
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit, and all nine are mended.
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit, and all nine are mended. E1 to E6 come from the review of the corners circuit. E1 to E3 and E6 are mended, and E4 and E5 wait for parts that are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +74,8 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - R12
      - CI time relied on unbudgeted reruns of the whole loop.
      - moderate
-     - The loop runs 5 ms and faults are aimed at short benches.
-     - CPU time of ``signoff run`` recorded in the README
+     - The loop runs 2.1 ms (1.6 ms in the junction case) and faults are aimed at short benches.
+     - CPU time of ``.ci/run`` recorded in the README
    * - C1
      - With the hold capacitor from the driver gate to VNW, a 100 mV VDDIO rise or VDD fall moves VNW - VDD by about 100 mV.
      - serious
@@ -115,11 +115,11 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - No run had the monitor deciding the bias: at every corner the loop rests at the ceiling.
      - serious
      - The loop deck can add the junction case's known current to every sense drain (``junction = 1``), taken from the bench's ground so that it does not also load the well. With D6 mended the null lies inside the range, and the monitor sets the bias at every corner, 0.4 to 8.5 mV from the 300 mV crossing.
-     - rows ``loop_junction_bias``, ``loop_junction_ripple``, ``loop_junction_settling`` and ``loop_junction_ready`` (``loop`` at 70 C with ``junction = 1``, 3 ms) at every corner
+     - rows ``loop_junction_bias``, ``loop_junction_ripple``, ``loop_junction_settling`` and ``loop_junction_ready`` (``loop`` at 70 C with ``junction = 1``, 1.6 ms) at every corner
    * - D6
      - One k serves only one stack factor, so the junction-case null lay 158 to 198 mV above its crossing.
      - serious
-     - The stacked unit is a reference device under a narrow, long top device (5/1 um), whose channel factor is 71 or more at every corner and temperature and which adds almost no diffusion to the middle node. k = 11/6, 60 single units against 110 stacked ones. A third series device was tried first and put the slow 70 C null 189 mV below its crossing.
+     - The stacked unit is a reference device under a narrow, long top device (5/1 um), whose channel factor is 71 or more at every corner and temperature and which adds almost no diffusion to the middle node. k was 11/6, 60 single units against 110 stacked ones, and is 55/32 since E3. A third series device was tried first and put the slow 70 C null 189 mV below its crossing.
      - row ``null_error_junction`` at every corner
    * - D7
      - Array A carried about 6 nA at slow 70 C near the top of the range, against the specification's 20 nA.
@@ -136,3 +136,43 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - serious
      - The well ramps up and back down, and the signed currents of the two branches are averaged at equal bias.
      - ``loop.leak_ratio`` and row ``reference_sweep`` (``reference``, the swept minimum against a DC sweep of the same device) at every corner
+   * - E1
+     - The row for a fast VDD fall started from VDD + 455 mV, while the loop holds up to 471 mV at the locked corners and 487 mV in mismatch. From 480 mV a 120 mV fall in 10 us lifted the bias to 519 to 521 mV.
+     - serious
+     - The pull-down acts above about 2.4 mV instead of 15 mV, its rectifier is held near its threshold, and its sink is smaller and faster. A copy of its rectified current winds the integrator down, so the low threshold never fights the integrator. The driver adds about 0.2 uA at the hold.
+     - row ``driver_vdd_fast_step`` (``driver``, from VDD + 480 mV) at every corner; ``make vdd-fall``, the fall in the whole loop at typ and fast_hot (design notes, section 8.6)
+   * - E2
+     - The loop's junction case took its extra current from the bench's ground. Drawn from VNW, it put the well 30 mV below VDD with EN low and 331 mV below at release.
+     - serious
+     - The decks draw it from VNW. The zero-bias switch is 20/0.5 um. The integrator winds up between EN and release, so the driver carries the load with some excess when the switch opens, and a 74 fF kick lifts VHOLD above VDD at release.
+     - rows ``loop_junction_en_low`` and ``loop_junction_floor`` (``loop``, junction case) and ``driver_release_en_low`` and ``driver_release_floor`` (``driver_release`` at 70 C) at every corner
+   * - E3
+     - The junction case put all its extra current on the sense drains. Split between drain and source as the kit splits it, the null lay 40, 23 and 49 mV below the crossing at tt, ss and ff.
+     - serious
+     - The monitor and loop decks split the current over every drain and source diffusion, array B's middle nodes and top devices included. k is now 55/32, 64 single units against 110 stacked ones. The benches' split and reference units are drawn without mismatch, so a sample is judged against the process's crossing.
+     - row ``null_error_junction`` (20 fixed-seed samples) and the loop's junction rows at every corner; ``null_error`` (20 samples) stays a row
+   * - E4
+     - The ceiling tracks IBIAS only because the bench builds IBIAS from the same rppd. With a plain 250 nA at the wcs resistors the loop peaked at 500.2 mV at slow_cold.
+     - serious
+     - Planned: a ceiling set inside the IP from its own reference through a resistor ratio. It is not built yet because the specification's own parts, the model and the logic's flow, come first, and this change to the ceiling shift is planned after them. Until then the port table states the tracking requirement, and the datasheet will give the ceiling's sensitivity to a plain IBIAS at each resistor corner.
+     - none yet; the part is listed in ``signoff/pending``
+   * - E5
+     - At every locked corner the ceiling sets the bias, so a model that returned 455 mV would pass ``model_agreement`` while exercising none of the monitor's terms.
+     - serious
+     - Planned: the model covers the ceiling's limit cycle and the monitor null, it is also compared in the junction case at 70 C, and its noise comes from ``.noise`` at the null with the well held there. It is not built yet because the model itself is not built.
+     - none yet; the model and its junction-case row are listed in ``signoff/pending``
+   * - E6
+     - The settled leakage averaged ``abs`` of the reference device's currents, so the ripple's displacement current read as leakage. slow_cold and ss_passives_bcs, at the same bias and temperature, read 1.155 and 1.248.
+     - serious
+     - The loop deck averages the signed drain and well currents over whole ripple periods, less the drain junction, which both terminals carry. The swept reference uses the same sum.
+     - ``loop.leak_ratio`` at every corner; ``make crossings`` prints slow_cold and ss_passives_bcs side by side, which must agree within 1 % (design notes, section 8.5)
+
+2 Lesser items
+==============
+
+The review's lesser items were handled as follows.
+
+- ``leak_ratio`` counted the drain junction twice, in the drain and in the well current. It is mended with E6.
+- The pump bench reached its first operating point at slow_cold only through ngspice's transient fallback. Its sweeps now start from the UP-low state of the pump's level-shifter latch by a nodeset, and no sweep falls back at any corner.
+- The ``.nodeset`` lines of ``ota_loop`` name the schematic's inner nodes. signoff renames them to the extracted ota's (``xota.xcore_tail``), and a run without them lost the operating point at typ and slow_cold, so they stay, with a comment that says so.
+- The corner crossings were rerun on the mended circuit (design notes, section 8.3).

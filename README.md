@@ -12,14 +12,15 @@ azowellbias is an adaptive n-well bias generator for the always-on domain of a l
    +---+------------+----------------+---------------+------------+-----+
        |            |                |               |            |
  VNW->sense_array->transimpedance->comparator->bias_control->charge_pump
-  ^   60 single,    ota + 2 x 2 Mohm  (monitor)   std cells,       |
+  ^   64 single,    ota + 2 x 2 Mohm  (monitor)   std cells,       |
   |   110 stacked   rhigh, cap_cmim,              no clock         v
-  |   (k = 11/6)    overload clamp   comparator <- ceil_p/n      vhold
+  |   (k = 55/32)   overload clamp   comparator <- ceil_p/n      vhold
   |                                  (ceiling)       |             |
   +------------------------------------------------ well_driver <--+
                                      10 pF hold to VDD, PI regulator,
                                      1:60 hv PMOS from VDDIO, 500 nA sink,
-                                     pull-down pair, zero-bias switch,
+                                     fast pull-down, zero-bias switch held
+                                     until the regulator carries the well,
                                      ceiling shift, FLOOR
 ```
 
@@ -41,46 +42,55 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 The tables give the figures of the specification's rows and of the project's own rows for the design review's findings. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics.
 
-The figures come from `signoff run signoff/azowellbias.toml` on 2026-12-23, started at 10:28 UTC (23 minutes of wall time on 8 cores, SIGNOFF OPEN with 34 of 40 rows met; the six open rows are the model's and the logic's, not built yet). The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C). `signoff run signoff/ota.toml` passes DRC, LVS and its row in the same state of the project.
+The figures come from `make check` on 2026-12-23, started at 23:12 UTC, whose `signoff run signoff/azowellbias.toml` ran every row (34 minutes of wall time on 8 cores, 200 minutes of user CPU). That run ended SIGNOFF FAIL, because one of the 60 junction-case monitor runs stopped with "timestep too small"; the monitor bench's sweep was changed for it (design notes, section 8.1.1), and the two monitor rows are from `signoff sim -j 8 signoff/azowellbias.toml monitor` on the changed bench (2026-12-24, started at 00:04 UTC), which ran all 120 of their runs. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C). `signoff run signoff/ota.toml` passed DRC, LVS and its row in the same run.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Settled leakage over its minimum | at most 1.5 | 1.125 | 1.155 | 1.116 | schematic, extracted OTA, `loop` |
-| Settled bias above VDD | none | 456.5 mV | 450.9 mV | 463.5 mV | schematic, extracted OTA, `loop` |
-| Highest bias above VDD | at most 500 mV | 463.3 mV | 457.2 mV | 470.7 mV | schematic, extracted OTA, `loop` |
-| Lowest bias above VDD after release | at least 0 mV | 0.44 mV | 0.63 mV | 0.24 mV | schematic, extracted OTA, `loop` |
-| Settling to 20 mV | at most 5 ms | 1.24 ms | 1.50 ms | 1.01 ms | schematic, extracted OTA, `loop` |
-| Ripple while holding | at most 20 mV | 4.39 mV | 3.89 mV | 4.74 mV | schematic, extracted OTA, `loop` |
-| Quiescent current, both supplies | at most 8 uA (typ only) | 3.67 uA | | | schematic, extracted OTA, `loop` |
-| Highest bias with IBIAS 3 % high | at most 500 mV | 477.1 mV | | | schematic, extracted OTA, `loop` |
-| Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.171 | | | schematic, extracted OTA, `loop` |
-| Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 48.4 mV | 0 mV (no crossing) | schematic, extracted OTA, `monitor` |
+| Settled leakage over its minimum | at most 1.5 | 1.128 | 1.030 | 1.113 | schematic, extracted OTA, `loop` |
+| Settled bias above VDD | none | 456.4 mV | 450.8 mV | 463.5 mV | schematic, extracted OTA, `loop` |
+| Highest bias above VDD | at most 500 mV | 463.2 mV | 457.2 mV | 470.6 mV | schematic, extracted OTA, `loop` |
+| Lowest bias above VDD after release | at least 0 mV | 8.08 mV | 7.82 mV | 8.77 mV | schematic, extracted OTA, `loop` |
+| Settling to 20 mV | at most 5 ms | 1.20 ms | 1.45 ms | 0.97 ms | schematic, extracted OTA, `loop` |
+| Ripple while holding | at most 20 mV | 4.40 mV | 5.98 mV | 4.77 mV | schematic, extracted OTA, `loop` |
+| Quiescent current, both supplies | at most 8 uA (typ only) | 3.89 uA | | | schematic, extracted OTA, `loop` |
+| Highest bias with IBIAS 3 % high | at most 500 mV | 477.0 mV | | | schematic, extracted OTA, `loop` |
+| Leakage ratio with IBIAS 3 % low | at most 1.5 | 1.175 | | | schematic, extracted OTA, `loop` |
+| Monitor null error at 70 C, worst of 20 samples | at most 80 mV | 0 mV (no crossing) | 26.2 mV | 0 mV (no crossing) | schematic, extracted OTA, `monitor` |
 | OTA phase margin, differential loop | at least 55 deg | 70.1 deg | 80.0 deg | 60.5 deg | extracted OTA, `ota_loop` |
 | OTA phase margin, common-mode loop | at least 45 deg | 54.1 deg | 50.2 deg | 59.6 deg | extracted OTA, `ota_loop` |
-| Start-up, EN to DONE and the stage settled | at most 500 us | 183.5 us | 212.8 us | 156.7 us | schematic, extracted OTA, `startup` |
+| Start-up, EN to DONE and the stage settled, from the latched state | at most 500 us | 183.5 us | 212.8 us | 156.7 us | schematic, extracted OTA, `startup` |
 
-The leakage stretch row is met at every corner and the quiescent stretch row at typ. No row of the model or of the logic's flow is measured yet.
+The leakage stretch row is met at every corner and the quiescent stretch row at typ. The settled leakage is the reference device's signed drain and well current, less the drain junction that both carry, averaged over whole ripple periods (design review E6). No row of the model or of the logic is measured yet.
 
 The table below gives the project's own rows.
 
 | Project row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Monitor null error, crossing moved to 300 mV (C2, D6) | at most 80 mV | 8.7 mV | 0.6 mV | 2.6 mV | schematic, extracted OTA, `monitor` |
-| Whole loop at 70 C, crossing moved to 300 mV: settled bias against it (D5) | at most 80 mV | 8.5 mV | 0.4 mV | 2.4 mV | schematic, extracted OTA, `loop` |
-| Same case: ripple, settling, READY (D5) | 20 mV, 5 ms, high | 2.33 mV, 0.89 ms, high | 2.74 mV, 1.05 ms, high | 2.33 mV, 0.70 ms, high | schematic, extracted OTA, `loop` |
-| Lowest VNW - VDD with EN low (D1) | at least -10 mV | -0.013 mV | -0.012 mV | -0.171 mV | schematic, extracted OTA, `loop` |
-| Lowest VNW - VDD with VDDIO at 0 (D1) | at least -50 mV | -0.59 mV | -0.75 mV | -0.68 mV | schematic, extracted OTA, `sequencing` |
+| Monitor null error, crossing moved to 300 mV by junction current drawn from the well and split as the kit splits it, worst of 20 samples (C2, D6, E3) | at most 80 mV | 29.2 mV | 25.9 mV | 37.9 mV | schematic, extracted OTA, `monitor` |
+| Whole loop at 70 C in the same case: settled bias against the crossing (D5) | at most 80 mV | 11.8 mV | 0.4 mV | 18.7 mV | schematic, extracted OTA, `loop` |
+| Same case: ripple, settling, READY (D5) | 20 mV, 5 ms, high | 2.27 mV, 0.79 ms, high | 6.78 mV, 1.00 ms, high | 3.01 mV, 0.62 ms, high | schematic, extracted OTA, `loop` |
+| Same case: lowest VNW - VDD with EN low, and from release (E2) | at least -10 and 0 mV | -1.06, 8.93 mV | -0.11, 9.17 mV | -6.46, 8.75 mV | schematic, extracted OTA, `loop` |
+| Lowest VNW - VDD with EN low (D1) | at least -10 mV | -0.002 mV | -0.002 mV | -0.036 mV | schematic, extracted OTA, `loop` |
+| Lowest VNW - VDD with VDDIO at 0 (D1) | at least -50 mV | -0.12 mV | -0.16 mV | -0.14 mV | schematic, extracted OTA, `sequencing` |
 | Up-bias at DONE, and the decision there (D2) | up | 2.10 nA, up | 1.90 nA, up | 2.36 nA, up | schematic, extracted OTA, `loop` |
-| DONE after the stage has settled (D3) | at least 10 us | 97.4 us | 103.6 us | 66.2 us | schematic, extracted OTA, `startup` |
-| Output common mode against VCM at DONE (D3) | at most 100 mV | 5.5 mV | 6.7 mV | 4.8 mV | schematic, extracted OTA, `startup` |
-| Highest bias, VDD stepped 120 mV in 10 us from the ceiling (D4) | at most 500 mV | 494.2 mV | 495.7 mV | 494.3 mV | schematic, `driver` |
-| Driver regulation loop phase margin (D8) | at least 45 deg | 69.3 deg | 70.6 deg | 67.9 deg | schematic, `driver_loop` |
-| Swept reference minimum against a DC sweep (D9) | at most 2 % | 0.58 % | 0.12 % | 0.04 % | schematic, `reference` |
+| DONE after the stage has settled, latched start (D3) | at least 10 us | 97.6 us | 103.7 us | 66.1 us | schematic, extracted OTA, `startup` |
+| Output common mode against VCM at DONE, latched start (D3) | at most 100 mV | 5.5 mV | 6.7 mV | 4.7 mV | schematic, extracted OTA, `startup` |
+| Plain start: EN to DONE and the stage settled, DONE margin, common mode (D3) | 500 us, 10 us, 100 mV | 183.5 us, 116.5 us, 5.5 mV | 212.8 us, 119.3 us, 6.7 mV | 156.7 us, 113.2 us, 4.7 mV | schematic, extracted OTA, `loop` |
+| Driver floor above VDD (R5) | at least 0 mV | 4.34 mV | 4.27 mV | 4.56 mV | schematic, `driver` |
+| Excursion for a 100 mV VDD fall in 50 us, and for a 100 mV VDDIO rise | 40 and 20 mV | 6.50, 0.11 mV | 6.35, 0.12 mV | 6.85, 0.12 mV | schematic, `driver` |
+| Highest bias, VDD stepped 120 mV in 10 us from VDD + 480 mV (D4, E1) | at most 500 mV | 492.8 mV | 492.6 mV | 493.3 mV | schematic, `driver` |
+| Driver alone with the junction case's load from VNW at 70 C: lowest VNW - VDD with EN low, and from release (E2) | at least -10 and 0 mV | -1.11, 8.91 mV | -0.22, 9.19 mV | -6.28, 8.65 mV | schematic, `driver_release` |
+| Driver regulation loop phase margin (D8) | at least 45 deg | 65.9 deg | 67.8 deg | 63.2 deg | schematic, `driver_loop` |
+| Pump up and down currents matched | at most 10 % | 0.06 % | 0.04 % | 0.26 % | schematic, `pump` |
+| Swept reference minimum against a DC sweep (D9) | at most 2 % | 0.005 % | 0.018 % | 0.004 % | schematic, `reference` |
+| Comparator hysteresis, delay at 5 mV overdrive (R1) | 1 mV, 5 us | 0.60 mV, 4.38 us | 0.58 mV, 4.85 us | 0.56 mV, 3.50 us | schematic, `comparator` |
 | OTA open-loop gain | at least 60 dB | 76.5 dB | 77.6 dB | 63.4 dB | extracted OTA, `ota_open` (`signoff/ota.toml`) |
 
-Array A carries 23.7 to 24.4 nA at slow 70 C at the top of the range over the 20 mismatch samples of the `null_error` row, against the specification's 20 nA.
+The comparator's offset sigma over 20 samples at typ is 0.61 mV (at most 1 mV). Array A carries 25.4 to 25.9 nA at slow 70 C at the top of the range over the 20 samples of the `null_error` row, against the specification's 20 nA.
 
-The loop's run time is not within the plan's budget of 6 minutes of CPU. In the same sign-off run each 5 ms loop run took 11.0 minutes at typ, 8.8 at slow_cold and 14.8 at fast_hot of wall time, with eight runs sharing the eight cores. The design notes, section 8.1, record the solver settings and the circuit change that were tried.
+A 120 mV VDD fall in 10 us at 1.8 ms in the whole loop (`make vdd-fall`) is given in the design notes, section 8.6, and the corner crossings in section 8.3.
+
+**Run time.** The loop's run time is not within the plan's budget of 6 minutes of CPU: in the run of 23:12 UTC each 2.1 ms loop run took 9.9 minutes at typ, 7.0 at slow_cold and 12.9 at fast_hot of wall time, with eight runs sharing the eight cores (design notes, section 8.1). CI_RUNTIME_PLACEHOLDER
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
@@ -95,7 +105,8 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make check` | runs `signoff run` on each configuration in `signoff/` (the whole IP, and the drawn OTA's DRC, LVS and row) and the pytest tests; this is what CI runs |
 | `make characterise` | splits a sense unit into channel, junction, GIDL and gate current at 0, 27 and 70 C at every corner |
 | `make sequencing` | runs the supply-sequencing bench alone at every corner |
-| `make crossings` | runs each block's short bench at the corner crossings and the loop at typ at 0 and 70 C (design notes, section 8.3) |
+| `make crossings` | runs each block's short bench at the corner crossings, the monitor's junction case there, the loop at typ at 0 and 70 C, and the loop at slow_cold beside ss_passives_bcs for the settled leakage (design notes, sections 8.3 and 8.5) |
+| `make vdd-fall` | runs the whole loop at typ and fast_hot with a 120 mV VDD fall in 10 us at 1.8 ms and prints the bias before it and its peak (design notes, section 8.6) |
 | `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (27 minutes on 8 cores in the run of 2026-12-23 at 11:44 UTC; results in the design notes, section 8.2) |
 
 ## 5 Layout of the repository

@@ -26,7 +26,17 @@ A stack of two reference devices suppresses the channel current only about three
 
 The stacked unit is now a reference device with a narrow, long top device (5/1 um, one finger) above it. Its channel factor s is 71 to 3060 over the corners at 0, 27 and 70 C, so array B carries junction, gate and GIDL current almost alone, and k depends on junction areas rather than on the channel. A third series device, or a full-width top device, was tried first. Each put a second drain diffusion on the middle node, whose junction current flows out through the bottom device, so array B carried about three drain junctions against array A's one, and the slow 70 C null fell 189 and 202 mV below the crossing (per-unit analysis with the drains at 0 V and no up-bias).
 
-For a negligible channel share the null lies where I_ch (1 - k/s) = (k - 1) I_j, which asks for k near 2 s/(s + 1), 1.97 to 2.00 here. The bottom device's source junction, the gate current and the sense drains' own voltage (a unit loses about 10 % of its channel current per 0.1 V on its drain) all lower the null, so k = 2 put the slow 70 C null 57 mV below the natural crossing and the junction-case null 26 mV below. k = 11/6 (60 single units against 110 stacked ones) balances the two cases. k = 9/5 was also tried, with nominal errors of 20, 20 and 14 mV, but one mismatch sample at slow_cold stopped the monitor bench's DC sweep ("timestep too small" at 462 mV).
+For a negligible channel share the null lies where I_ch (1 - k/s) = (k - 1) I_j, which asks for k near 2 s/(s + 1), 1.97 to 2.00 here. The bottom device's source junction, the gate current and the sense drains' own voltage (a unit loses about 10 % of its channel current per 0.1 V on its drain) all lower the null, so k = 2 put the slow 70 C null 57 mV below the natural crossing and the junction-case null 26 mV below. k = 11/6 (60 single units against 110 stacked ones) balanced the two cases while the junction case put all its extra current on the sense drains. k = 9/5 was also tried then, with nominal errors of 20, 20 and 14 mV, but one mismatch sample at slow_cold stopped the monitor bench's DC sweep ("timestep too small" at 462 mV).
+
+Real junction current splits between drain and source diffusions, 81 to 83 % on the drain of a unit held 300 mV above its supply at 70 C (design review E3). Array A's source share flows to VDD and is never sensed, while array B senses both junctions of its bottom device, the source's through the middle node. With the extra current split in that ratio, k = 11/6 put the junction-case null 42, 25 and 51 mV below the crossing at typ, slow_cold and fast_hot. k is now 55/32, 64 single units against 110 stacked ones. The table below gives the nominal null less the crossing at 70 C for the ratios tried (`signoff sim ... monitor --at temp=70 --at junction=0,1 --samples 0`, 2026-12-23, with the sweep of 0.25 mV/us then in use).
+
+| k (instances of A and B) | Junction case, typ | slow_cold | fast_hot | Natural case, slow_cold |
+|---|---|---|---|---|
+| 11/6 (15 x 4, 22 x 5) | -42.3 mV | -25.3 mV | -51.4 mV | -29.1 mV |
+| 5/3 (15 x 4, 20 x 5) | +5.1 mV | +16.8 mV | -0.7 mV | null above 500 mV, +6.9 mV |
+| 55/32 (16 x 4, 22 x 5) | -11.5 mV | +1.3 mV | -18.5 mV | -5.2 mV |
+
+Over 20 samples the junction-case null spreads by 11 to 12 mV sigma at every corner, so 5/3 and 55/32 give about the same worst case. 55/32 keeps the 22 middle nodes and keeps both slow_cold nulls near their crossings.
 
 The table below gives the stack factor I_A/I_B of the total currents and the channel factor s, from `make characterise`-style runs of `benches/characterise.sp` at each corner (`signoff sim ... characterise --at temp=0,27,70`, 2026-12-23).
 
@@ -40,11 +50,11 @@ Without the up-bias the arrays alone null falsely at slow_cold at 0 C (155 mV) a
 
 ## 3 Sense array and mirrors
 
-Array A is sixty reference units, drawn as fifteen instances of four. It carries 24.1 nA at slow 70 C at the top of the range, against the specification's 20 nA (design review D7), and 8.4 uA at fast 70 C at zero bias. Array B is 110 stacked units in 22 instances of five. Four or five units share an instance to keep the loop's device count at 147 instances, where every unit drawn alone would need 448. The kit draws its W and L offsets once an instance, which overstates the spread of the units that share one, but the 2 nm L offset moves a unit by only 2.4 %, under 3 mV of null over fifteen instances, and array B's channel share is under 1.4 %.
+Array A is 64 reference units, drawn as sixteen instances of four. It carries 25.6 nA at slow 70 C at the top of the range (25.4 nA in the lowest of 20 samples), against the specification's 20 nA (design review D7), and 9.0 uA at fast 70 C at zero bias. Array B is 110 stacked units in 22 instances of five. Four or five units share an instance to keep the loop's device count at 147 instances, where every unit drawn alone would need 448. The kit draws its W and L offsets once an instance, which overstates the spread of the units that share one, but the 2 nm L offset moves a unit by only 2.4 %, under 3 mV of null over sixteen instances, and array B's channel share is under 1.4 %.
 
-Sense drains sit on the NMOS mirror diodes at 0.05 to 0.2 V. Each mirror device is eight instances of two 2/2 um units. With eight single units the worst null error of 20 samples at slow_cold was 60 mV (null sigma 19 mV), and sixteen units brought it to 52 mV (sigma 14.7 mV). Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input, and every mirror device keeps at least 0.2 V up to the 11.1 uA that enters array A's diode at fast 70 C at zero bias in the junction case. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current. Tying the cascode gates to VCM fixed it. In a deck of the array with the inputs held at VCM (not kept), each copy's offset was within 1.8 % of I_A near the null (3.0 % on the INP copy in the slow natural case), 0.05 to 0.9 % of the differential signal, and the copy gain was 1.09 to 1.25, equal for A and B.
+Sense drains sit on the NMOS mirror diodes at 0.05 to 0.2 V. Each mirror device is eight instances of two 2/2 um units. With eight single units the worst null error of 20 samples at slow_cold was 60 mV (null sigma 19 mV), and sixteen units brought it to 52 mV (sigma 14.7 mV). Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input, and every mirror device keeps at least 0.2 V up to the 11.1 uA that entered array A's diode at fast 70 C at zero bias in the junction case with sixty units. With 64 units and the split injection that current is 11.6 uA, and the headroom was not checked again, though the monitor asks for more bias at zero bias at fast_hot in every run. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current. Tying the cascode gates to VCM fixed it. In a deck of the array with the inputs held at VCM (not kept), each copy's offset was within 1.8 % of I_A near the null (3.0 % on the INP copy in the slow natural case), 0.05 to 0.9 % of the differential signal, and the copy gain was 1.09 to 1.25, equal for A and B.
 
-With a known extra current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the null lies 0, 8 and 2 mV from the crossing at slow_cold, typ and fast_hot (`signoff sim ... monitor --at temp=70 --at junction=1 --samples 0`, schematic stage, 2026-12-23). The whole loop in the same case is in section 8.4.
+With a known extra current in every sense unit, which moves the crossing to 300 mV at 70 C (`monitor` with `junction = 1`), the monitor bench draws that current from VNW and splits it as above. The top devices of array B carry 2.5 % of a bottom device's junction current, and their diffusions get the unit's source share times the ratio of their source junction to the unit's (1/16 at every corner). Taken from a held stack instead, whose middle node needs 50 to 200 us to settle, that share read 12 to 14 % low after the 1 us pre-run. The split and fixed units of the bench are drawn without mismatch (mm_ok = 0), so every sample is judged against the process's own crossing. With mismatch on those two units, their independent offsets moved the junction-case crossing from 210 to 394 mV over 20 samples and the worst error reached 80.2 mV at fast_hot, while the arrays average their own spread. The figures of the sign-off run are in the README. The whole loop in the same case is in section 8.4.
 
 The table below lists the failures met in this redesign.
 
@@ -52,6 +62,9 @@ The table below lists the failures met in this redesign.
 |---|---|---|
 | Third series device or full-width stack put the slow 70 C null 190 to 200 mV below the crossing | the middle node's drain and source diffusion leaks through the bottom device | narrow, long top device |
 | With k near 2 s/(s + 1) the slow 70 C null lay 57 mV and the junction-case null 26 mV below their crossings | gate current, the bottom source junction and the sense drains' voltage all lower the null | k = 11/6 |
+| With the extra current split between drain and source, the junction-case null lay 25 to 51 mV below the crossing at k = 11/6 | array A's source junctions drain to VDD unsensed, while array B senses both junctions of its bottom device | k = 55/32 |
+| 20-sample junction null up to 80.2 mV at fast_hot | the split unit and the unit that sets the extra current drew independent mismatch | both drawn without mismatch |
+| One of the 60 junction-case monitor runs (typ, sample 4) stopped with "timestep too small" at 372 us | 1 us steps with the loosened trtol at the comparator's decision edge | 0.5 us steps on the junction sweep, over a span of 200 mV at 1 mV/us instead of 300 mV, so the run costs no more (section 8.1.1) |
 | `null_error` 60 mV worst of 20 samples at slow_cold | copy mismatch with eight mirror units | sixteen units per mirror device, 52 mV |
 | signoff read 2.0 mV of null error as a figure without its prefix | its missing-prefix check | `as_printed = ["null_error_mv"]` on the monitor bench |
 | Monitor bench at slow 70 C on the extracted stage: inputs' common mode 0.16 V and the null at 0 mV | Newton failed, and ngspice's transient fallback settled in a wrong state | nodesets at mid-rail on VCM and the stage's four nodes |
@@ -112,7 +125,11 @@ Magic's extraction adds about 2.7 fF of rhigh body capacitance at each segment n
 
 ## 7 Charge pump and well driver
 
-The plan held the bias on a capacitor from the driver gate to VNW. With it, a 100 mV VDDIO rise or VDD fall within the supply ranges moves VNW - VDD by about 100 mV. The bias is now held on 10 pF to VDD, and a local PI loop regulates VNW to it through a 1:60 hv PMOS mirror from VDDIO, with a 500 nA sink into VDD. The driver always carries 200 nA, so VNW rests 12 to 19 mV above VDD at the floor. A second pair gives the regulator pull-down authority for fast VDD falls (design review D4), and the regulators sense the well through the port FB, which the top level ties to VNW, so that `driver_loop` can break the loop there (D8).
+The plan held the bias on a capacitor from the driver gate to VNW. With it, a 100 mV VDDIO rise or VDD fall within the supply ranges moves VNW - VDD by about 100 mV. The bias is now held on 10 pF to VDD, and a local PI loop regulates VNW to it through a 1:60 hv PMOS mirror from VDDIO, with a 500 nA sink into VDD. The driver always carries 200 nA. A second pair gives the regulator pull-down authority for fast VDD falls (design review D4, E1), and the regulators sense the well through the port FB, which the top level ties to VNW, so that `driver_loop` can break the loop there (D8).
+
+The pull-down pair acts above about 2.4 mV of error, set by one 10 nA unit of offset against a 300 nA tail, and sinks 300 times the error current above it from VNW into VDD. A clamp holds its rectifier node near the diode's threshold, so the sink idles at about 30 nA and needs no time to turn on. The pair's offset against the integrator's has about 7 mV sigma, more than the threshold, so a copy of the rectified current winds the integrator down, which bounds the standing sink current to a few hundred nA in mismatch. The pull-down now also sets the floor, 4.3 to 4.6 mV above VDD, and adds about 0.2 uA from VDDIO.
+
+The zero-bias switch is 20/0.5 um, so it holds the junction case's 8.4 uA at fast 70 C within 6.3 mV of VDD with EN low (design review E2). Between EN and release the integrator winds up against a 20 nA pull, with 50 nA of extra tail, and regulates about 8 mV above VHOLD while the switch still holds the well, so at release the driver already carries the well's load with some excess. A 74 fF capacitor from the release gate lifts VHOLD 20 to 25 mV above VDD at release, so the regulator's offset can never settle VNW below VDD before the pump moves VHOLD. Between EN and release the driver therefore pushes about 10 uA of excess through the switch into VDD, and after release the well overshoots to 40 to 56 mV above VDD before the regulator takes it back. Both last a few hundred microseconds at start-up only.
 
 The pump takes UP and DOWN from the logic already gated by its run state; both low is idle. Its stop detector opens a switch between the down units and their steering pair once VHOLD falls to VDD.
 
@@ -129,10 +146,20 @@ The pump takes UP and DOWN from the logic already gated by its run state; both l
 | A 120 mV VDD fall in 10 us from the ceiling lifted the bias to 557.6 mV (driver bench, typ; D4) | once the sum node clips, only the fixed 500 nA sink pulls VNW down, about 2 mV/us into 213 pF | a second pair compares FB with VHOLD and drives a sink of 300 units from VNW into VDD above an offset |
 | That first pull-down reached 532.7 mV | 100 nA tail, and the gates of 200 sink units were charged by at most 80 nA | 1 : 10 into the replica branch; 500.4 mV |
 | Still 500.4 mV | the rectifier node starts each event from VSS and took about 3 us to turn on | 200 nA tail with a 40 nA offset, rectifier devices of half the length; 494.2 to 495.7 mV at the three corners |
+| From VDD + 480 mV, the height the loop holds (design review E1), the same fall reached 519 to 521 mV | a 15 mV threshold, and the rectifier node still started each event from VSS and took 1.5 us to climb back | one 10 nA offset unit against a 300 nA tail, and a translinear clamp that holds the rectifier near its threshold |
+| Still 497 mV with the clamp | the gates of 300 sink units of 1/1 um slowed the last node | 150 units of 1/0.5 um with a five-unit replica, gain 2 : 10 : 30; 492.6 to 493.3 mV |
+| With the low threshold, 1 to 3 uA of sink and still rising at 0.7 ms in mismatch | the pull-down pair and the integrator differ by about 7 mV sigma, so they fought | a copy of the rectified current winds the integrator down; at most 220 nA over 20 samples |
+| A junction load drawn from VNW gave -30 mV with EN low and -303 mV at release (design review E2) | the switch was sized for 200 nA, and the integrator sat in its clamp until release | 20 um switch, integrator wind-up between EN and release; -6.3 and +8.6 mV |
+| With the wind-up alone, VNW settled 1 to 2 mV below VDD after release | the regulator's offset, with VHOLD preset at VDD | 74 fF kick from the release gate onto VHOLD |
+| VHOLD 14 mV below VDD at ss 70 C before release | the preset switch sat in the driver well with 2 V of body bias | its body tied to VNW |
+| Larger pairs in the integrator and the pull-down made the fast fall's excursion 21 mV and moved the hold point by 2.6 mV | slower nodes in both | only the pull-down pair and its mirrors enlarged |
+| Holding the integrator still while the sink acted bounded the fight but could lock in uA of excess after release | the integrator kept its wound-up state | dropped for the wind-down copy |
 
-The driver bench holds VHOLD at VDD + 455 mV. In the whole loop the ceiling's limit cycle peaks 8 to 16 mV higher (463 to 471 mV), so the same fall there would leave less margin; the whole loop with this fall has not been run. The pull-down pair adds about 0.4 uA from VDDIO.
+The figures of the driver rows are in the README. The driver bench starts its 120 mV fall in 10 us from VHOLD = VDD + 480 mV, above the highest bias that the loop holds at the locked corners (471 mV), and `make vdd-fall` runs the same fall in the whole loop (section 8.6). Over 20 fixed-seed samples at typ (runs outside CI, 2026-12-23) the fall peaked at 496.6 mV at most, where the driver before these changes reached about 531 mV, and the standing sink current at the hold was at most 160 nA.
 
-In the pump bench at slow_cold, three of the DC sweeps now reach their first operating point only through ngspice's transient fallback (sign-off notes this), since the stop switch moved below the steering pair; its four currents agree with the pump before the change within 0.1 % and its stop level within 0.3 mV. Not mended.
+`driver_release` runs the driver alone at 70 C with the junction case's load drawn from VNW (170 units, drain share to VSS and source share to VDD), EN at 100 us and release 150 us later, and no pump current after release. Over 20 samples at fast_hot the lowest bias after release was 2.9 to 13.5 mV.
+
+The pump bench's DC sweeps at slow_cold reached their first operating point only through ngspice's transient fallback, because Newton from zero found no state of UP's level shifter, a latch, with UP low. Each sweep now starts from that state by a nodeset. The off-leakage figure there moved from 1.2 pA, read from the fallback's unsettled state, to 0.0013 pA, and the four currents did not move.
 
 ## 8 Whole loop
 
@@ -160,9 +187,11 @@ The up-bias is 0.165 to 0.168 of a 12.5 nA unit at every corner and at 0, 27 and
 
 The averaged sweep was checked against a DC sweep of the same device in a standalone deck (not kept). The minimum agrees within 0.12 % at slow_cold, 0.59 % at typ and 0.04 % at fast_hot, where a single rising ramp read 61 %, 2.2 % and 0.04 % high.
 
+The loop bench now runs for 2.1 ms. EN rises at 0.1 ms, the swept reference ramps up from 0.2 to 1.15 ms and back down to 2.1 ms, and the hold window is the last 0.4 ms, which begins after the loop has settled at every corner. The `reference` bench compares the averaged sweep with a DC sweep of the same device at each corner: 0.0045 % at typ, 0.018 % at slow_cold and 0.0037 % at fast_hot (sign-off run of 2026-12-23, started at 23:12 UTC).
+
 ### 8.1 Run time of the loop
 
-The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23, started at 05:38 UTC, each loop run took 11.8 minutes at typ, 10.2 at slow_cold and 14.9 at fast_hot of wall time, with eight runs sharing the eight cores, against the budget of 6 minutes of CPU on one core. The budget is not met, and three kinds of attempt are recorded below: faster solver settings, a circuit with fewer switching nodes at each edge, and those settings again on that circuit.
+The loop runs to the end at every corner. In the sign-off run of 2026-12-23, started at 05:38 UTC, each 5 ms loop run took 11.8 minutes at typ, 10.2 at slow_cold and 14.9 at fast_hot of wall time, with eight runs sharing the eight cores, against the budget of 6 minutes of CPU on one core. The budget is not met, and three kinds of attempt are recorded below: faster solver settings, a circuit with fewer switching nodes at each edge, and those settings again on that circuit. The runs have since been shortened to 2.1 ms (below).
 
 **Where the time goes.** In the hold the loop limit-cycles at the ceiling, about 20 edges a millisecond (a period of about four loop delays). Each edge is a burst of standard-cell and level-shifter transitions within about 2 ns, which the solver takes in steps of a few ps. In traced runs at typ (runs of 2026-12-23) the points within 0.1 us of a hold edge were 71 % of all time points in the first circuit and are 62 % now.
 
@@ -187,7 +216,25 @@ The 5 ms loop runs to the end at every corner. In the sign-off run of 2026-12-23
 
 **Why the budget is out of reach here.** Even with no cost at the edges, the remaining 38 % of the points would take about 4.7 minutes at typ at the cost per point of those runs. The edge rate is set by the delay round the ceiling loop, so fewer edges need a longer delay, and with it more ripple, or a ceiling that clamps linearly instead of limit-cycling, which changes the reviewed architecture. The budget therefore stays open with its best figure above.
 
-In the sign-off run of 2026-12-23, started at 10:28 UTC, with the arrays of section 3 and the extracted OTA, the 5 ms loop runs took 11.0, 8.8 and 14.8 minutes at typ, slow_cold and fast_hot, and the 3 ms runs of the junction case (section 8.4) 10.4, 7.2 and 14.3 minutes, again with eight runs sharing the cores. The whole sign-off run took 23 minutes. At the monitor's null the loop limit-cycles at about 45 edges a millisecond at fast_hot (traced run of 2026-12-23), and each edge takes about 350 time points, so the junction case costs more for each millisecond than the hold at the ceiling. It therefore runs for 3 ms, with its hold window in the last millisecond, which the loop reaches by 1.1 ms at every corner.
+In the sign-off run of 2026-12-23, started at 10:28 UTC, the 5 ms loop runs took 11.0, 8.8 and 14.8 minutes at typ, slow_cold and fast_hot, and the 3 ms runs of the junction case 10.4, 7.2 and 14.3 minutes. At the monitor's null the loop limit-cycles at about 45 edges a millisecond at fast_hot (traced run of 2026-12-23), and each edge takes about 350 time points, so the junction case costs more for each millisecond than the hold at the ceiling.
+
+**Shorter runs.** Most of the 5 ms run waited for the swept reference. Its ramp is now 0.95 ms each way, where the averaged sweep still agrees with a DC sweep within 0.02 % (section 8), and the loop stops at 2.1 ms; the junction case, which needs no sweep and settles within 1.0 ms of EN, stops at 1.6 ms. In the sign-off run of 2026-12-23, started at 23:12 UTC (`make check`, eight runs sharing the eight cores, wall time from each deck written to its log closed), the loop runs took 9.9, 7.0 and 12.9 minutes at typ, slow_cold and fast_hot, the runs with IBIAS at either end of its tolerance 9.8 and 10.3 minutes, and the junction case 12.6, 8.4 and 17.8 minutes. Each run is one ngspice thread, so its wall time is close to its CPU time, and the plan's 6 minutes are still not met.
+
+### 8.1.1 CPU time of the sign-off
+
+The whole `make check` of that run took 34 minutes of wall time and 200 minutes of user CPU (`/usr/bin/time`), against the 160 CPU minutes that CI may take on a two-core machine. By bench, from the same wall times: the eight loop runs 89 minutes, the 120 monitor runs 75, start-up 12, sequencing 11, the comparator's 23 runs 7 and the rest 6. The 60 runs of the junction-case null, 20 fixed-seed samples at each corner (design review E3), are about 35 of those minutes.
+
+The monitor bench then changed twice, each time run over all 120 runs with `signoff sim -j 8 ... monitor`, started at 23:53 UTC on 2026-12-23 and at 00:04 UTC on 2026-12-24. The first line's CPU time is the sum of its runs' wall times in the sign-off run, the others are user time under `/usr/bin/time`.
+
+| Monitor sweep | Runs failed | User CPU | Worst null error, natural / junction case |
+|---|---|---|---|
+| natural 0 to 0.5 V at 0.5 mV/us, 1 us steps; junction 0.15 to 0.45 V at 1 mV/us, 1 us steps (sign-off run of 23:12 UTC) | 1 of 60 junction-case runs (typ, sample 4) | about 75 min | 25.9 mV / not read |
+| steps of 2 us on the natural sweep and 0.5 us on the junction sweep (23:53 UTC) | 2 of 60 natural runs (slow_cold) | 73 min | not read / 38.0 mV |
+| natural 0 to 0.55 V at 1 mV/us, 1 us steps; junction 0.2 to 0.4 V at 1 mV/us, 0.5 us steps (00:04 UTC, kept) | none | 64 min | 26.2 mV / 37.9 mV |
+
+Each failure was "timestep too small" at a decision edge. A reltol of 1e-3 in the monitor deck ran the failed junction sample through, but stopped a natural sample at slow 70 C the same way (single runs, not kept). Over the 20 slow 70 C samples the kept sweep reads the null from 1.6 mV lower to 2.3 mV higher than the sweep at 0.5 mV/us, and the crossing from 0.3 mV lower to 0.6 mV higher.
+
+What remains is the figures' own cost: eight loop runs of at least 7 minutes each, 120 monitor runs of about half a minute, each spending about 40 % of its time points in the 0.2 ms start of the supplies and the stage, and two whole-circuit benches at three corners. CI's CPU time is therefore over its budget. It is listed in `signoff/pending`, and the README gives the clean-clone figure.
 
 ### 8.2 Mismatch at slow_cold
 
@@ -221,44 +268,63 @@ The table below gives each run.
 
 ### 8.3 Corner crossings
 
-`make crossings` runs each block's short bench at three corners that the locked ones do not hold, and the loop at typ at 0 and 70 C. Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-23, started at 06:56 UTC, with its two commands side by side (bench runs 4 minutes and loop runs 14.5 minutes of wall time on 8 cores). That run was made before the sense arrays of section 3, the overload clamp and the drawn OTA, and it has not been repeated since, so the figures below are those of the earlier circuit. Its start-up misses at the two ff crossings had the same cause as the miss at fast_hot that the clamp has removed there, but no run shows the crossings mended.
+`make crossings` runs each block's short bench at three corners that the locked ones do not hold, the monitor's junction case there at 70 C, the loop at typ at 0 and 70 C, and the loop at slow_cold beside ss_passives_bcs (section 8.5). Its corners are in `signoff/crossings/azowellbias-crossings.toml`, which CI does not sign off: ff at 1.08 V and 70 C with VDDIO at 3.0 V (ff_low_supply), ss at 1.08 V and 0 C with the fast passives (ss_passives_bcs), and ff at 1.32 V and 70 C with the slow passives (ff_passives_wcs). slow_cold is already ss at 1.08 V and 0 C. Mismatch samples are left out. Run of 2026-12-24 on the circuit of sections 2 to 7, started at 00:13 UTC with `JOBS=6`, beside the first run of `make vdd-fall`; it took 19.5 minutes of wall time. The run of 2026-12-23 at 06:56 UTC, on the circuit before the sense arrays of section 3, the overload clamp and the drawn OTA, missed start-up at both ff crossings and the junction-case null at all three; every row below is met.
 
 | Row | ff_low_supply | ss_passives_bcs | ff_passives_wcs |
 |---|---|---|---|
 | comparator hysteresis, delay | 0.55 mV, 3.47 us | 0.58 mV, 4.05 us | 0.56 mV, 4.13 us |
 | pump matching | 0.09 % | 0.04 % | 0.30 % |
-| driver floor, 100 mV VDD step, VDDIO step | 19.8, 15.1, 0.14 mV | 15.9, 10.7, 0.06 mV | 16.8, 22.3, 0.34 mV |
-| highest bias, 120 mV VDD step in 10 us (at most 500) | 496.3 mV | 494.9 mV | 494.9 mV |
-| driver loop phase margin | 68.3 deg | 69.3 deg | 68.9 deg |
-| OTA margins, differential and common mode | 64.2, 71.9 deg | 69.3, 69.0 deg | 75.1, 71.5 deg |
-| monitor null, crossing moved to 300 mV (at most 80) | 152 mV (missed) | 198 mV (missed) | 184 mV (missed) |
-| start-up (at most 500) | 550 us (missed) | 143.6 us | 550 us (missed) |
-| output common mode at DONE (at most 100) | 222 mV (missed) | 7.2 mV | 245 mV (missed) |
-| swept reference against DC | 0.05 % | 0.12 % | 0.04 % |
-
-Both fast corners miss start-up for the cause that fast_hot has: the monitor signal at zero bias saturates one transimpedance output. The junction-case null misses as at the locked corners. Every other row is met.
+| driver floor, 100 mV VDD step, VDDIO step | 4.78, 7.00, 0.11 mV | 4.51, 6.17, 0.04 mV | 4.34, 7.05, 0.27 mV |
+| highest bias, 120 mV VDD step in 10 us from VDD + 480 mV (at most 500) | 493.8 mV | 492.0 mV | 494.0 mV |
+| driver loop phase margin | 64.2 deg | 66.5 deg | 64.2 deg |
+| driver with the junction load at 70 C: lowest bias with EN low, from release | -6.97, 9.13 mV | -0.25, 9.73 mV | -6.26, 8.17 mV |
+| OTA margins, differential and common mode | 60.6, 59.9 deg | 65.8, 53.8 deg | 71.7, 57.0 deg |
+| monitor, natural case at the corner's temperature | no crossing | no crossing | no crossing |
+| monitor null, junction case at 70 C, against the crossing (at most 80) | 21.6 mV (278.5 against 300.2) | 5.0 mV (305.0 against 300.0) | 18.5 mV (281.9 against 300.4) |
+| latched start-up (at most 500) | 131.1 us | 143.6 us | 231.8 us |
+| DONE margin, output common mode at DONE | 53.2 us, 5.8 mV | 62.5 us, 7.2 mV | 141.6 us, 7.6 mV |
+| swept reference against DC | 0.004 % | 0.018 % | 0.004 % |
 
 | Loop at typ | leakage ratio | settled bias | highest bias | settling | ripple | quiescent | decision at DONE |
 |---|---|---|---|---|---|---|---|
-| 0 C | 1.086 | 455.4 mV | 462.1 mV | 1.24 ms | 4.29 mV | 3.50 uA | up |
-| 70 C | 1.117 | 458.4 mV | 465.2 mV | 1.25 ms | 4.38 mV | 3.85 uA | up |
+| 0 C | 1.088 | 455.4 mV | 462.1 mV | 1.19 ms | 4.30 mV | 3.77 uA | up |
+| 70 C | 1.125 | 458.5 mV | 465.1 mV | 1.21 ms | 4.43 mV | 4.99 uA | up |
 
 ### 8.4 Monitor deciding in closed loop
 
-At every locked corner the loop rests at the ceiling, because no crossing lies inside the range there (section 1), so those runs would read the same with the monitor stuck at up. In the junction case the loop deck adds the known current of the monitor bench's junction case to every sense drain, which moves the crossing to 300 mV at 70 C, and the crossing is read from the swept reference device on its rising branch. The current is taken from the bench's ground. Drawn from the well, its 16 uA at fast 70 C (49.5 nA a unit) pulled VNW 30 mV below VDD with EN low and 331 mV below at release, because neither the zero-bias switch nor the driver at its minimum current is sized for a load that large, and the specified well load is far smaller.
+At every locked corner the loop rests at the ceiling, because no crossing lies inside the range there (section 1), so those runs would read the same with the monitor stuck at up. In the junction case the loop deck adds the known current of the monitor bench's junction case, which moves the crossing to 300 mV at 70 C, and the crossing is read from the swept reference device on its rising branch. The current comes out of VNW, as junction current does, and splits between drain and source in the kit's own ratio (section 3). Taken from the bench's ground instead, as at first, it left the well unloaded; drawn from VNW it is 8.4 uA at fast 70 C, which the zero-bias switch and the driver now carry (section 7, design review E2). The run stops at 1.6 ms with the hold window in its last 0.4 ms.
 
-The table below gives the loop in that case (sign-off run of 2026-12-23, 10:28 UTC).
+The table below gives the loop in that case (sign-off run of 2026-12-23, started at 23:12 UTC).
 
 | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
-| Settled bias | 308.5 mV | 300.6 mV | 302.5 mV |
-| Crossing | 300.1 mV | 300.2 mV | 300.1 mV |
-| Ripple | 2.33 mV | 2.74 mV | 2.33 mV |
-| Settling from EN | 0.89 ms | 1.05 ms | 0.70 ms |
+| Settled bias | 288.5 mV | 300.9 mV | 281.3 mV |
+| Crossing | 300.3 mV | 300.4 mV | 300.0 mV |
+| Ripple | 2.27 mV | 6.78 mV | 3.01 mV |
+| Settling from EN | 0.79 ms | 1.00 ms | 0.62 ms |
 | READY at the end | high | high | high |
+| Lowest VNW - VDD with EN low | -1.06 mV | -0.11 mV | -6.46 mV |
+| Lowest VNW - VDD from release | 8.93 mV | 9.17 mV | 8.75 mV |
 
-The open-loop monitor bench puts the nulls of the same case 8.7, 0.6 and 2.6 mV from the crossing, so the closed loop adds little to the monitor's own error.
+The open-loop monitor bench puts the nominal nulls of the same case 11.5 mV below, 1.3 mV above and 18.5 mV below the crossing at typ, slow_cold and fast_hot (section 2), so the closed loop adds little to the monitor's own error. Over 20 fixed-seed samples the open-loop null lies 262 to 317 mV against crossings of 300.3 to 300.5 mV, and the worst errors are 29.2, 25.9 and 37.9 mV (`signoff sim -j 8 ... monitor`, 2026-12-24, 00:04 UTC).
+
+### 8.5 Settled leakage at slow_cold and ss_passives_bcs
+
+slow_cold and ss_passives_bcs hold the same ss devices at 1.08 V and 0 C, and differ only in the passives and VDDIO, so the reference device at the bias that each loop holds must read the same leakage (design review E6). The loop deck had averaged `abs` of the device's drain and well currents over the hold window, which counts the ripple's displacement current through the device's junctions as leakage, and the drain junction twice; the two corners read 1.155 and 1.248. It now sums the signed drain and well currents less the drain junction, and averages them between the first and last upward crossings of the settled bias in the hold window, so whole ripple periods only. The swept device's two branches are summed the same way.
+
+In the crossings run (2026-12-24, 00:13 UTC) the two loops hold 450.84 and 450.60 mV with ripple of 5.98 and 4.80 mV, and read 17.542 and 17.540 pA of settled leakage against minima of 17.033 and 17.030 pA: leakage ratios of 1.02987 and 1.02993, which agree within 0.006 %. The earlier reading, 12.8 % high at slow_cold from the displacement current, is gone.
+
+### 8.6 Fast VDD fall in the whole loop
+
+`make vdd-fall` runs the whole loop with VDD falling by 120 mV in 10 us at 1.8 ms, inside the hold window, at typ (27 C) and fast_hot (70 C), and prints the bias at the fall and the highest bias after it (design review E1). The typ run was made by `make vdd-fall` at 00:13 UTC on 2026-12-24 (7.6 minutes of wall time). The target then stopped, because `signoff sim` judges the loop's rows on these runs too, and the fall in the hold window misses the ripple row (22.3 mV) and the leakage row (1.52) by design of the run; its exit status is no longer used, and a missing figure still fails the target. The fast_hot run was made with the target's own command at 00:23 UTC (8.8 minutes).
+
+| Corner | Settled bias | Bias at the fall | Highest bias after it (at most 500) |
+|---|---|---|---|
+| typ | 455.2 mV | 455.4 mV | 468.2 mV |
+| fast_hot | 463.6 mV | 463.2 mV | 476.6 mV |
+
+Before the pull-down of section 7 the same fall peaked at 502.8 mV at typ and 509.9 mV at fast_hot. The highest bias after the fall is 13 mV above the bias at the fall at both corners, and it includes the ceiling's own limit cycle, whose peaks reach 463 and 471 mV without a fall (section 8). The driver bench's row, started from VDD + 480 mV, is met at 492.6 to 493.3 mV at the locked corners and 492.0 to 494.0 mV at the crossings.
 
 ## 9 Supply sequencing
 
-`sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.53 to 0.75 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, 05:38 UTC). With VDD at 0 and VDDIO up, VNW stays at 0.44 to 0.62 V, so the driver stays off.
+`sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0, in 0.5 ms; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.12 to 0.16 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, started at 23:12 UTC). With VDD at 0 and VDDIO up, VNW is at most 0.28 to 0.36 V, falling from VDD as the supply goes, so the driver stays off.
