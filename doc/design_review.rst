@@ -137,7 +137,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - The well ramps up and back down, and the signed currents of the two branches are averaged at equal bias.
      - ``loop.leak_ratio`` and row ``reference_sweep`` (``reference``, the swept minimum against a DC sweep of the same device) at every corner
    * - E1
-     - The row for a fast VDD fall started from VDD + 455 mV, while the loop holds up to 471 mV at the locked corners and 487 mV in mismatch. From 480 mV a 120 mV fall in 10 us lifted the bias to 519 to 521 mV.
+     - The row for a fast VDD fall started from VDD + 455 mV, while the loop holds up to 471 mV at the locked corners and 492 mV in the mismatch samples at slow_cold. From 480 mV a 120 mV fall in 10 us lifted the bias to 519 to 521 mV.
      - serious
      - The pull-down acts above about 2.4 mV instead of 15 mV, its rectifier is held near its threshold, and its sink is smaller and faster. A copy of its rectified current winds the integrator down, so the low threshold never fights the integrator. The driver adds about 0.2 uA at the hold.
      - row ``driver_vdd_fast_step`` (``driver``, from VDD + 480 mV) at every corner; ``make vdd-fall``, the fall in the whole loop at typ and fast_hot (design notes, section 8.6)

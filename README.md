@@ -107,7 +107,7 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make sequencing` | runs the supply-sequencing bench alone at every corner |
 | `make crossings` | runs each block's short bench at the corner crossings, the monitor's junction case there, the loop at typ at 0 and 70 C, and the loop at slow_cold beside ss_passives_bcs for the settled leakage (design notes, sections 8.3 and 8.5) |
 | `make vdd-fall` | runs the whole loop at typ and fast_hot with a 120 mV VDD fall in 10 us at 1.8 ms and prints the bias before it and its peak (design notes, section 8.6) |
-| `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (27 minutes on 8 cores in the run of 2026-12-23 at 11:44 UTC; results in the design notes, section 8.2) |
+| `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (22.5 minutes on 8 cores in the run of 2026-12-24 at 00:41 UTC; results in the design notes, section 8.2) |
 
 ## 5 Layout of the repository
 

@@ -238,33 +238,35 @@ What remains is the figures' own cost: eight loop runs of at least 7 minutes eac
 
 ### 8.2 Mismatch at slow_cold
 
-`make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, with the sense arrays of section 3, the overload clamp and the extracted OTA (2026-12-23, started at 11:44 UTC, 27 minutes of wall time on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.129 to 1.184 (at most 1.5), the highest bias 433.5 to 487.2 mV (at most 500), settling 1.39 to 1.62 ms (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. The run of 05:59 UTC on the earlier circuit had given 1.125 to 1.190, 430.6 to 489.2 mV and 1.39 to 1.58 ms.
+`make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, on the circuit of sections 2 to 7 with 2.1 ms runs (2026-12-24, started at 00:41 UTC, 22.5 minutes of wall time and 154 minutes of user CPU on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.006 to 1.049 (at most 1.5), the highest bias 430.7 to 491.9 mV (at most 500), settling 1.35 to 1.56 ms from EN (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. Every sample settles at least 0.04 ms before the hold window begins. The run of 2026-12-23 at 11:44 UTC, on the circuit before the mended driver and k = 55/32, with 5 ms runs and the settled leakage read with `abs`, had given 1.129 to 1.184, 433.5 to 487.2 mV and 1.39 to 1.62 ms.
+
+The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. A fast VDD fall has not been run with mismatch at the other corners.
 
 The table below gives each run.
 
 | Sample | Leakage ratio | Highest bias | Settling | Decision at DONE | IUP at DONE |
 |---|---|---|---|---|---|
-| nominal | 1.155 | 457.2 mV | 1.50 ms | up | 1.90 nA |
-| 1 | 1.161 | 456.9 mV | 1.58 ms | up | 1.84 nA |
-| 2 | 1.158 | 458.2 mV | 1.51 ms | up | 1.88 nA |
-| 3 | 1.182 | 447.8 mV | 1.50 ms | up | 1.85 nA |
-| 4 | 1.147 | 462.9 mV | 1.59 ms | up | 1.91 nA |
-| 5 | 1.172 | 470.8 mV | 1.50 ms | up | 1.95 nA |
-| 6 | 1.170 | 481.5 mV | 1.39 ms | up | 1.94 nA |
-| 7 | 1.184 | 433.5 mV | 1.52 ms | up | 1.79 nA |
-| 8 | 1.152 | 467.1 mV | 1.61 ms | up | 1.93 nA |
-| 9 | 1.129 | 487.2 mV | 1.40 ms | up | 2.04 nA |
-| 10 | 1.175 | 435.2 mV | 1.42 ms | up | 1.77 nA |
-| 11 | 1.143 | 469.7 mV | 1.54 ms | up | 1.96 nA |
-| 12 | 1.156 | 462.3 mV | 1.47 ms | up | 1.95 nA |
-| 13 | 1.138 | 484.8 mV | 1.56 ms | up | 1.97 nA |
-| 14 | 1.163 | 449.6 mV | 1.45 ms | up | 1.92 nA |
-| 15 | 1.145 | 472.8 mV | 1.50 ms | up | 1.87 nA |
-| 16 | 1.162 | 441.6 mV | 1.44 ms | up | 1.80 nA |
-| 17 | 1.146 | 463.3 mV | 1.62 ms | up | 1.92 nA |
-| 18 | 1.171 | 454.0 mV | 1.42 ms | up | 1.87 nA |
-| 19 | 1.179 | 480.1 mV | 1.45 ms | up | 2.01 nA |
-| 20 | 1.174 | 463.6 mV | 1.49 ms | up | 1.94 nA |
+| nominal | 1.030 | 457.2 mV | 1.45 ms | up | 1.90 nA |
+| 1 | 1.038 | 442.2 mV | 1.35 ms | up | 1.84 nA |
+| 2 | 1.027 | 457.8 mV | 1.48 ms | up | 1.88 nA |
+| 3 | 1.035 | 449.5 mV | 1.43 ms | up | 1.85 nA |
+| 4 | 1.032 | 454.6 mV | 1.51 ms | up | 1.91 nA |
+| 5 | 1.020 | 470.1 mV | 1.47 ms | up | 1.95 nA |
+| 6 | 1.019 | 471.8 mV | 1.36 ms | up | 1.94 nA |
+| 7 | 1.049 | 430.7 mV | 1.39 ms | up | 1.79 nA |
+| 8 | 1.017 | 471.7 mV | 1.55 ms | up | 1.93 nA |
+| 9 | 1.006 | 491.9 mV | 1.37 ms | up | 2.04 nA |
+| 10 | 1.047 | 434.5 mV | 1.35 ms | up | 1.77 nA |
+| 11 | 1.021 | 467.6 mV | 1.50 ms | up | 1.96 nA |
+| 12 | 1.022 | 465.3 mV | 1.39 ms | up | 1.95 nA |
+| 13 | 1.016 | 478.6 mV | 1.56 ms | up | 1.97 nA |
+| 14 | 1.034 | 452.1 mV | 1.51 ms | up | 1.92 nA |
+| 15 | 1.024 | 463.2 mV | 1.47 ms | up | 1.87 nA |
+| 16 | 1.043 | 439.0 mV | 1.45 ms | up | 1.80 nA |
+| 17 | 1.023 | 461.2 mV | 1.49 ms | up | 1.92 nA |
+| 18 | 1.031 | 450.4 mV | 1.38 ms | up | 1.87 nA |
+| 19 | 1.008 | 486.3 mV | 1.35 ms | up | 2.01 nA |
+| 20 | 1.025 | 462.1 mV | 1.43 ms | up | 1.94 nA |
 
 ### 8.3 Corner crossings
 
