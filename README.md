@@ -90,7 +90,7 @@ The comparator's offset sigma over 20 samples at typ is 0.61 mV (at most 1 mV). 
 
 A 120 mV VDD fall in 10 us at 1.8 ms in the whole loop (`make vdd-fall`) is given in the design notes, section 8.6, and the corner crossings in section 8.3.
 
-**Run time.** The loop's run time is not within the plan's budget of 6 minutes of CPU: in the run of 23:12 UTC each 2.1 ms loop run took 9.9 minutes at typ, 7.0 at slow_cold and 12.9 at fast_hot of wall time, with eight runs sharing the eight cores (design notes, section 8.1). CI_RUNTIME_PLACEHOLDER
+**Run time.** The loop's run time is not within the plan's budget of 6 minutes of CPU: in the run of 23:12 UTC each 2.1 ms loop run took 9.9 minutes at typ, 7.0 at slow_cold and 12.9 at fast_hot of wall time, with eight runs sharing the eight cores (design notes, section 8.1). The whole sign-off takes more than the 160 CPU minutes that CI may use, and that budget stays open in `signoff/pending` (design notes, section 8.1.1).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 
