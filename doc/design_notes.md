@@ -234,7 +234,7 @@ The monitor bench then changed twice, each time run over all 120 runs with `sign
 
 Each failure was "timestep too small" at a decision edge. A reltol of 1e-3 in the monitor deck ran the failed junction sample through, but stopped a natural sample at slow 70 C the same way (single runs, not kept). Over the 20 slow 70 C samples the kept sweep reads the null from 1.6 mV lower to 2.3 mV higher than the sweep at 0.5 mV/us, and the crossing from 0.3 mV lower to 0.6 mV higher.
 
-What remains is the figures' own cost: eight loop runs of at least 7 minutes each, 120 monitor runs of about half a minute, each spending about 40 % of its time points in the 0.2 ms start of the supplies and the stage, and two whole-circuit benches at three corners. CI's CPU time is therefore over its budget. It is listed in `signoff/pending`, and the README gives the clean-clone figure.
+What remains is the figures' own cost: eight loop runs of at least 7 minutes each, 120 monitor runs of about half a minute, each spending about 40 % of its time points in the 0.2 ms start of the supplies and the stage, and two whole-circuit benches at three corners. CI's CPU time is therefore over its budget, and it is listed in `signoff/pending`. The clean-clone `.ci/run` of 2026-12-24, started at 01:10 UTC, took 30.3 minutes of wall time on 8 cores and 179.6 minutes of user CPU. By bench, from its runs' wall times: the eight loop runs 81 minutes (8.4, 6.1 and 12.5 at typ, slow_cold and fast_hot, 9.0 for each IBIAS end, and 12.5, 7.7 and 15.7 in the junction case), the monitor 64, start-up 12, sequencing 11, the comparator 7 and the rest 5. All of its 231 row values equal those of the runs above.
 
 ### 8.2 Mismatch at slow_cold
 
