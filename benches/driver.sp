@@ -3,6 +3,7 @@ driver: well driver floor, tracking, ceiling shift and supply steps
 * driver.sp   well driver testbench
 * ============================================================================
 .include well_load.spice
+.include ibias_reference.spice
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -20,21 +21,7 @@ vddio vddio 0 pwl(0 {vddio} 2800u {vddio} 2850u {vddio+0.1})
 * ----------------------------------------------------------------------------
 * IBIAS is 0.5 V over eleven rppd units (2 Mohm), copied into the pins, so
 * that IBN and IBC track the sheet resistance as they do on chip.
-vref  rtop 0 0.5
-xref1  rtop r1   0 rppd w=0.5u l=358u
-xref2  r1   r2   0 rppd w=0.5u l=358u
-xref3  r2   r3   0 rppd w=0.5u l=358u
-xref4  r3   r4   0 rppd w=0.5u l=358u
-xref5  r4   r5   0 rppd w=0.5u l=358u
-xref6  r5   r6   0 rppd w=0.5u l=358u
-xref7  r6   r7   0 rppd w=0.5u l=358u
-xref8  r7   r8   0 rppd w=0.5u l=358u
-xref9  r8   r9   0 rppd w=0.5u l=358u
-xref10 r9   r10  0 rppd w=0.5u l=358u
-xref11 r10  rbot 0 rppd w=0.5u l=358u
-vsense rbot 0 0
-fibn  vdd ibn vsense 0.4
-fibc  vdd ibc vsense 0.5
+xibias vdd ibn ibc 0 ibias_copies gain_n=0.4 gain_c=0.5
 
 * ----------------------------------------------------------------------------
 * Logic inputs and hold voltage
@@ -45,9 +32,11 @@ vrel  relsrc 0 pwl(0 0 50u 0 50.1u {vdd})
 rrel  relsrc rel 10k
 
 * VHOLD offset above VDD: floor, ramp to 250 mV, 20 mV step, ramp to 455 mV
-* The fast step starts from 480 mV, near the highest bias that the loop
-* reaches at the ceiling (471 mV at the locked corners, 487 mV in the slow_cold
-* mismatch run). VHOLD moves there at the pump's fast gear of 0.4 mV/us.
+* The fast step starts from 480 mV, above the highest bias that the loop
+* reaches at the ceiling at the locked corners (471 mV). The slow_cold
+* mismatch run of 2026-12-24 reached 491.9 mV in one sample, above this start
+* (design notes, section 8.2). VHOLD moves there at the pump's fast gear of
+* 0.4 mV/us.
 vhold vhsrc vdd pwl(0 0 700u 0 1325u 0.25 1700u 0.25 1701u 0.27 2000u 0.27 2462u 0.455
 +                   3560u 0.455 3622.5u 0.48)
 rhold vhsrc vhold 100k

@@ -3,6 +3,7 @@ driver_release: zero-bias switch and release with the junction-case well load
 * driver_release.sp   well driver from power-up through release
 * ============================================================================
 .include well_load.spice
+.include ibias_reference.spice
 
 * ----------------------------------------------------------------------------
 * Supplies, bias currents and logic inputs
@@ -16,21 +17,7 @@ vddio vddio 0 pwl(0 0 10u {vddio})
 
 * IBIAS is 0.5 V over eleven rppd units (2 Mohm), copied into the pins, so
 * that IBN and IBC track the sheet resistance as they do on chip.
-vref  rtop 0 0.5
-xref1  rtop r1   0 rppd w=0.5u l=358u
-xref2  r1   r2   0 rppd w=0.5u l=358u
-xref3  r2   r3   0 rppd w=0.5u l=358u
-xref4  r3   r4   0 rppd w=0.5u l=358u
-xref5  r4   r5   0 rppd w=0.5u l=358u
-xref6  r5   r6   0 rppd w=0.5u l=358u
-xref7  r6   r7   0 rppd w=0.5u l=358u
-xref8  r7   r8   0 rppd w=0.5u l=358u
-xref9  r8   r9   0 rppd w=0.5u l=358u
-xref10 r9   r10  0 rppd w=0.5u l=358u
-xref11 r10  rbot 0 rppd w=0.5u l=358u
-vsense rbot 0 0
-fibn  vdd ibn vsense 0.4
-fibc  vdd ibc vsense 0.5
+xibias vdd ibn ibc 0 ibias_copies gain_n=0.4 gain_c=0.5
 
 ven   ensrc  0 pwl(0 0 100u 0 100.1u {vdd})
 ren   ensrc  en 10k

@@ -22,3 +22,13 @@ xr11 r10  sense VSS rppd w=0.5u l=358u
 vsense sense VSS 0
 fcopy VDD IBIAS vsense 1
 .ends ibias_reference
+
+* The block benches take the bias network's copies straight from the same
+* reference: IBN and IBC are gain_n and gain_c times IBIAS, copied from VDD,
+* so that both track the sheet resistance as they do on chip.
+.subckt ibias_copies VDD IBN IBC VSS gain_n=0.4 gain_c=0.5
+xref   VSS   sense VSS ibias_reference
+vsense sense VSS   0
+fibn   VDD   IBN   vsense {gain_n}
+fibc   VDD   IBC   vsense {gain_c}
+.ends ibias_copies

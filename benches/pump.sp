@@ -2,6 +2,7 @@ pump: charge pump currents, matching, off leakage and down stop
 * ============================================================================
 * pump.sp   charge pump testbench
 * ============================================================================
+.include ibias_reference.spice
 
 vdd   vdd   0 {vdd}
 vddio vddio 0 {vddio}
@@ -10,20 +11,8 @@ vddio vddio 0 {vddio}
 * Bias and logic
 * ----------------------------------------------------------------------------
 * IBN is 20 nA scaled by IBIAS, which is 0.5 V over eleven rppd units.
-vref  rtop 0 0.5
-xref1  rtop r1   0 rppd w=0.5u l=358u
-xref2  r1   r2   0 rppd w=0.5u l=358u
-xref3  r2   r3   0 rppd w=0.5u l=358u
-xref4  r3   r4   0 rppd w=0.5u l=358u
-xref5  r4   r5   0 rppd w=0.5u l=358u
-xref6  r5   r6   0 rppd w=0.5u l=358u
-xref7  r6   r7   0 rppd w=0.5u l=358u
-xref8  r7   r8   0 rppd w=0.5u l=358u
-xref9  r8   r9   0 rppd w=0.5u l=358u
-xref10 r9   r10  0 rppd w=0.5u l=358u
-xref11 r10  rbot 0 rppd w=0.5u l=358u
-vsense rbot 0 0
-fibn  vdd ibn  vsense 0.08
+* IBC is not used here; its copy is zero
+xibias vdd ibn vdd 0 ibias_copies gain_n=0.08 gain_c=0
 
 * Logic levels are VDD times a 0/1 control, through 10 kohm.
 vcup   cup   0 1

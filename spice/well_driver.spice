@@ -118,10 +118,10 @@ xrelsw   vc    enh   relf  VDDIO sg13_hv_pmos w=0.5u l=0.5u
 * the shortest DONE delay.
 xwind1   vc    enh   wind1 VSS   sg13_hv_nmos w=0.5u l=0.5u
 xwind2   wind1 rll   wind2 VSS   sg13_hv_nmos w=0.5u l=0.5u
-xwind    wind2 IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=2
+xwind    wind2 IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=2     $ 20 nA, two units
 xboost1  itail enh   boost1 VSS  sg13_hv_nmos w=0.5u l=0.5u
 xboost2  boost1 rll  boost2 VSS  sg13_hv_nmos w=0.5u l=0.5u
-xboost   boost2 IBN  VSS   VSS   sg13_hv_nmos w=2u l=10u m=5
+xboost   boost2 IBN  VSS   VSS   sg13_hv_nmos w=2u l=10u m=5     $ 50 nA, five units
 
 * ----------------------------------------------------------------------------
 * Pull-down sink from VNW into VDD
@@ -144,7 +144,10 @@ xsink    VNW   snkg  VDD   VSS   sg13_hv_nmos w=1u l=2.3u
 * VNW with VHOLD on its own, and above about 2.5 mV of error a sink from VNW
 * into VDD grows with the error, 300 times the error current above a 10 nA
 * offset. A 120 mV fall in 10 us into 213 pF needs 2.6 uA of it.
+* 300 nA tail, thirty 10 nA units; the rectifier node charges from it
 xqtail   qtail IBN   VSS   VSS   sg13_hv_nmos w=2u l=10u m=30
+* pair of 4/8 um, four times the proportional pair's area, which lowers its
+* offset against the 2.5 mV threshold
 xqin1    qd1   VHOLD qtail VSS   sg13_hv_nmos w=4u l=8u
 xqin2    qd2   FB    qtail VSS   sg13_hv_nmos w=4u l=8u
 
@@ -171,6 +174,7 @@ xqndio   qneg  qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
 xqclf    VDD   qcb   qneg  VSS   sg13_hv_nmos w=1u l=1u
 xqcr2    qcb   qcb   qcm   VSS   sg13_hv_nmos w=1u l=1u
 xqcr1    qcm   qcm   VSS   VSS   sg13_hv_nmos w=1u l=1u m=10
+* a few nA from pb, five times the diode's length, into the replica stack
 xqcsrc   qcb   pb    VDDIO VDDIO sg13_hv_pmos w=1u l=20u
 
 * gain of 300 to the sink, 2 : 10 : 30
@@ -188,6 +192,7 @@ xqsink   VNW   qg    VDD   VSS   sg13_hv_nmos w=1u l=0.5u m=150
 * rectified current pushes vc up through the integrator's mirror, so it
 * balances the integrator at a few hundred nA of sink, and it also winds the
 * driver down after release and after each fall.
+* one rectifier unit, a copy of the rectified current
 xqinj    id2   qneg  VSS   VSS   sg13_hv_nmos w=1u l=1u
 
 * ----------------------------------------------------------------------------

@@ -50,7 +50,7 @@ Without the up-bias the arrays alone null falsely at slow_cold at 0 C (155 mV) a
 
 ## 3 Sense array and mirrors
 
-Array A is 64 reference units, drawn as sixteen instances of four. It carries 25.6 nA at slow 70 C at the top of the range (25.4 nA in the lowest of 20 samples), against the specification's 20 nA (design review D7), and 9.0 uA at fast 70 C at zero bias. Array B is 110 stacked units in 22 instances of five. Four or five units share an instance to keep the loop's device count at 147 instances, where every unit drawn alone would need 448. The kit draws its W and L offsets once an instance, which overstates the spread of the units that share one, but the 2 nm L offset moves a unit by only 2.4 %, under 3 mV of null over sixteen instances, and array B's channel share is under 1.4 %.
+Array A is 64 reference units, drawn as sixteen instances of four. It carries 25.6 nA at slow 70 C at the top of the range (25.4 nA in the lowest of 20 samples), against the specification's 20 nA (design review D7), and 8.8 uA at fast 70 C at zero bias (nominal monitor runs at 70 C, 2026-12-24). Array B is 110 stacked units in 22 instances of five. Four or five units share an instance to keep the loop's device count at 147 instances, where every unit drawn alone would need 448. The kit draws its W and L offsets once an instance, which overstates the spread of the units that share one, but the 2 nm L offset moves a unit by only 2.4 %, under 3 mV of null over sixteen instances, and array B's channel share is under 1.4 %.
 
 Sense drains sit on the NMOS mirror diodes at 0.05 to 0.2 V. Each mirror device is eight instances of two 2/2 um units. With eight single units the worst null error of 20 samples at slow_cold was 60 mV (null sigma 19 mV), and sixteen units brought it to 52 mV (sigma 14.7 mV). Every cascode gate is tied to VCM, so each cascode runs with VDS equal to its VGS at the transimpedance input, and every mirror device keeps at least 0.2 V up to the 11.1 uA that entered array A's diode at fast 70 C at zero bias in the junction case with sixty units. With 64 units and the split injection that current is 11.6 uA, and the headroom was not checked again, though the monitor asks for more bias at zero bias at fast_hot in every run. A first version biased the NMOS cascodes from a long diode fed by 25 nA. At fast_hot and 70 C that diode sat at only 0.12 V, the output devices were driven into triode and the copies fell to a third of the sense current. Tying the cascode gates to VCM fixed it. In a deck of the array with the inputs held at VCM (not kept), each copy's offset was within 1.8 % of I_A near the null (3.0 % on the INP copy in the slow natural case), 0.05 to 0.9 % of the differential signal, and the copy gain was 1.09 to 1.25, equal for A and B.
 
