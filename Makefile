@@ -8,7 +8,7 @@ KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
 JOBS        ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall test signoff check clean
+.PHONY: all logic logic-sim logic-flow layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall test signoff check clean
 
 # Every parameter that a row sets is given, so that only the plain loop runs
 # and not the other cases of its rows.
@@ -29,6 +29,14 @@ build/logic/bias_control.json: rtl/bias_control.sv flow/synth.tcl
 
 build/logic/bias_control.spice: build/logic/bias_control.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(CELLS) bias_control $@
+
+# Logic bench and reset test, on the RTL and on the gate netlist
+logic-sim: logic
+	$(PYTHON) tb/logic_sim.py build/logic/bias_control.v
+
+# Stock OpenROAD flow on the logic, with slack at the slow and fast corners
+logic-flow:
+	$(PYTHON) flow/logic_flow.py
 
 # Refreshes the committed copy that the top level includes
 spice/bias_control.spice: build/logic/bias_control.spice

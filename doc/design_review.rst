@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
      - Start-up glitches were counted as reversals.
      - moderate
      - The logic is held clear until start-up done, about 300 us after EN. READY counts the floor only while the loop asks to go down, because the driver also rests at its floor at release.
-     - row ``startup_done_margin`` (``startup``) at every corner; the logic bench is not built yet
+     - row ``startup_done_margin`` (``startup``) at every corner; row ``logic_bench`` (``logic_sim``), whose comparator toggles while EN is high and DONE low, and the planted fault ``logic_flags_cleared_by_en``
    * - R10
      - Where junction leakage is flat, leakage at the crossing is not the minimum.
      - moderate
@@ -154,7 +154,7 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - E4
      - The ceiling tracks IBIAS only because the bench builds IBIAS from the same rppd. With a plain 250 nA at the wcs resistors the loop peaked at 500.2 mV at slow_cold.
      - serious
-     - Planned: a ceiling set inside the IP from its own reference through a resistor ratio. It is not built yet because the specification's own parts, the model and the logic's flow, come first, and this change to the ceiling shift is planned after them. Until then the port table states the tracking requirement, and the datasheet will give the ceiling's sensitivity to a plain IBIAS at each resistor corner.
+     - Planned: a ceiling set inside the IP from its own reference through a resistor ratio. It is not built yet because the specification's own model comes first, and this change to the ceiling shift is planned after it. Until then the port table states the tracking requirement, and the datasheet will give the ceiling's sensitivity to a plain IBIAS at each resistor corner.
      - none yet; the part is listed in ``signoff/pending``
    * - E5
      - At every locked corner the ceiling sets the bias, so a model that returned 455 mV would pass ``model_agreement`` while exercising none of the monitor's terms.

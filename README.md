@@ -60,7 +60,17 @@ The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at
 | OTA phase margin, common-mode loop | at least 45 deg | 54.1 deg | 50.2 deg | 59.6 deg | extracted OTA, `ota_loop` |
 | Start-up, EN to DONE and the stage settled, from the latched state | at most 500 us | 183.5 us | 212.8 us | 156.7 us | schematic, extracted OTA, `startup` |
 
-The leakage stretch row is met at every corner and the quiescent stretch row at typ. The settled leakage is the reference device's signed drain and well current, less the drain junction that both carry, averaged over whole ripple periods (design review E6). No row of the model or of the logic is measured yet.
+The leakage stretch row is met at every corner and the quiescent stretch row at typ. The settled leakage is the reference device's signed drain and well current, less the drain junction that both carry, averaged over whole ripple periods (design review E6). No row of the model is measured yet.
+
+The logic's rows are below. The bench and the reset test run in Icarus on the RTL and on the gate netlist that the loop simulates, and their counts are summed. The flow is the stock OpenROAD flow on the RTL, timed at the slow and fast Liberty corners with a 5 % derate (design notes, section 10).
+
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| Logic bench, failed checks (of 334164 on each view) | 0 | 0 | RTL and gate netlist, `logic_sim` |
+| Outputs unknown after reset and after EN low (bits, of 400 on each view) | 0 | 0 | RTL and gate netlist, `logic_sim` |
+| Worst setup slack, slow and fast corners | at least 0 ns | 298.56 ns | routed layout, `logic_flow` |
+| Worst hold slack, slow and fast corners | at least 0 ns | 199.93 ns | routed layout, `logic_flow` |
+| Detailed-router violations | 0 | 0 | routed layout, `logic_flow` |
 
 The table below gives the project's own rows.
 
@@ -96,7 +106,7 @@ Rows not met yet, and parts not built yet, are listed with their reasons in `sig
 
 ## 4 Use
 
-The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, Yosys with read_slang, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
+The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, Yosys with read_slang, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -107,6 +117,8 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make sequencing` | runs the supply-sequencing bench alone at every corner |
 | `make crossings` | runs each block's short bench at the corner crossings, the monitor's junction case there, the loop at typ at 0 and 70 C, and the loop at slow_cold beside ss_passives_bcs for the settled leakage (design notes, sections 8.3 and 8.5) |
 | `make vdd-fall` | runs the whole loop at typ and fast_hot with a 120 mV VDD fall in 10 us at 1.8 ms and prints the bias before it and its peak (design notes, section 8.6) |
+| `make logic-sim` | runs the logic bench and the reset test on the RTL and the gate netlist |
+| `make logic-flow` | places and routes the logic with the stock OpenROAD flow and prints its slack and routing violations |
 | `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (22.5 minutes on 8 cores in the run of 2026-12-24 at 00:41 UTC; results in the design notes, section 8.2) |
 
 ## 5 Layout of the repository
@@ -115,8 +127,8 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the top level, and the generated logic netlist |
 | `benches/` | ngspice testbenches, the well load and the IBIAS reference |
-| `rtl/`, `flow/` | the control logic, its Yosys script and the netlist writer |
+| `rtl/`, `tb/`, `flow/` | the control logic, its Icarus testbenches and their runner, its Yosys script, the netlist writer, and the OpenROAD flow's settings, constraints and script |
 | `layout/` | the OTA's layout script, the script that draws its picture, and the picture |
 | `signoff/` | the locked limits, the configuration, the pending list, and in `signoff/crossings/` the corner crossings for `make crossings` |
 | `doc/` | design notes and the design review table |
-| `tests/` | pytest tests of the netlist writer, with their cases, and the planted faults' patches in `tests/cases/` |
+| `tests/` | pytest tests of the netlist writer, the logic bench's runner and the flow script, with their cases, and the planted faults' patches in `tests/cases/` |

@@ -332,3 +332,47 @@ Before the pull-down of section 7 the same fall peaked at 502.8 mV at typ and 50
 ## 9 Supply sequencing
 
 `sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0, in 0.5 ms; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.12 to 0.16 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, started at 23:12 UTC). With VDD at 0 and VDDIO up, VNW is at most 0.28 to 0.36 V, falling from VDD as the supply goes, so the driver stays off.
+
+## 10 Control logic
+
+`bias_control` is synthesised by `flow/synth.tcl` into 14 sg13g2 cells (two flip-flops and a tie cell among them), and the loop benches simulate that netlist at transistor level. The reversal flags have no clock of their own. `fell` is set by the falling edge of the direction and `rose` by its rising edge, both are cleared while EN or DONE is low, and each flag holds its own clock still once it is set.
+
+### 10.1 Logic bench and reset test
+
+`tb/logic_sim.py` runs two Icarus testbenches on the RTL and on the gate netlist that the loop simulates, with the kit's cell models, and sums their counts (`logic_sim`, `make logic-sim`). Icarus stops at the `ifnone` edge paths of the kit's cell models, so the script writes a run-time copy in which each becomes an always-true condition. Every path delay in those models is zero, so the function is unchanged.
+
+The logic bench `tb/bias_control_tb.sv` closes a behavioural loop round `bias_control`. VNW moves at 0.4 mV/us in the fast gear and 0.1 mV/us in the slow one, the driver stops it at an 8 mV floor, and two comparators with 0.6 mV of hysteresis and a 4 us delay decide the monitor's direction against a null and the ceiling at 465 mV. EN and DONE are unknown at power-up. The monitor output toggles every 3.5 us for the first 100 us after EN, while DONE is low, as the transimpedance stage does while it settles. Every 100 ns the bench compares the four outputs with a reference of the logic (the pump follows the direction while EN and DONE are high and is idle otherwise, the slow gear follows both reversals since DONE, and READY follows the slow gear or the floor while the direction is down), and checks that they are known and that the pump never steers both ways. The scenarios are listed below.
+
+| Scenario | What it checks |
+|---|---|
+| power-up with EN low | outputs known, idle, fast gear |
+| null at 300 mV | toggles before DONE ignored, climb in the fast gear with READY low at the floor, two reversals, slow gear and READY, limit cycle within 3 mV of the null |
+| EN dropped while settled, raised again | cleared at once, a second climb in the fast gear, READY again |
+| EN dropped during the climb | cleared at once |
+| null at 495 mV | the ceiling overrides the monitor, slow gear and READY at the ceiling |
+| null at -40 mV, then at 60 mV | down with READY at the floor in the fast gear, then a rise and a fall in that order, slow gear and READY at the new null |
+
+The reset test `tb/bias_control_reset_tb.sv` starts with every input unknown, and samples the outputs ten times over 1 us after EN low at power-up, DONE low with EN unknown, EN high before DONE, and EN or DONE dropped after two reversals, with the comparator outputs unknown whenever EN is low. It counts every unknown output bit.
+
+The planted fault `logic_flags_cleared_by_en` clears the flags with EN alone, so the toggles before DONE set both of them. The bench counts it as a failure, and `signoff run` shows it caught by `logic_bench`.
+
+### 10.2 Place, route and timing
+
+`flow/logic_flow.py` runs the stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) on `rtl/bias_control.sv` with `flow/config.mk` and `flow/bias_control.sdc`, in one thread, and times the routed design with `flow/logic_sta.tcl` at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, one corner loaded at a time, with the wiring parasitics of the final layout, propagated clocks and a derate of 1.05 late and 0.95 early (`logic_flow`, `make logic-flow`). The flow synthesises the RTL itself, so the routed netlist is not the one that the loop simulates, although both come from the same RTL.
+
+Each comparator output is a clock of 1 us period (`monitor` and `ceiling`), because either can reverse the direction. A comparator decides in no less than 3.5 us (`comparator_delay` at fast_hot), so the direction cannot complete a cycle in less than about 7 us. EN, DONE and the floor flag have an input delay of 200 ns against the monitor clock, which times the recovery and removal of the flags' clear, and the outputs have an output delay of 200 ns and a 5 fF load. Each flag's output gates its own clock, which is a timing loop through the flip-flop. The SDC cuts the loop at the flag's input of the gate, so that no clock arc is lost, and the timing script stops if the tool breaks a loop by itself, if a flip-flop has no clock, or if either clear lacks its recovery or removal check. The pulse that a flag ends is about 0.15 ns long at the fast corner and 0.36 to 0.40 ns at the slow one, against a minimum pulse width of 0.06 to 0.08 ns and 0.14 to 0.22 ns in the Liberty files. That margin was estimated by hand from the routed netlist's delays and is not a scripted check.
+
+The table below gives the timing of the routed design in the run of `signoff sim ... logic_flow` on 2026-12-24.
+
+| Corner | Worst setup slack | Worst hold slack | Worst recovery slack |
+|---|---|---|---|
+| slow | 298.56 ns (`rose` to READY) | 199.93 ns (DONE to the clear of `rose`, removal) | 299.96 ns |
+| fast | 299.40 ns | 199.97 ns | 299.99 ns |
+
+The detailed router left no violation. The slack is set almost wholly by the 200 ns budgets at the ports, because the logic has two gate levels. The failures met on the way to the first clean run are listed below.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Floorplan stopped with PDN-0185 | a 35 um core is narrower than the platform's TopMetal1 straps need (about 54 um) | a 60 um core |
+| Synthesis timed a clock period of 0 | the stock flow reads the period from the SDC's `clk_period` variable, and the first SDC gave it inline | the SDC sets `clk_period` |
+| Detailed routing took 58 and 245 s on one Metal3 spacing error | the `monitor_up` pin sat against the vias of the VDD ring, 1.26 um from the die edge with the platform's 17.5 um margin | a 20 um core margin, after which routing took 6 to 8 s |
