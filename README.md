@@ -42,7 +42,7 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 The tables give the figures of the specification's rows and of the project's own rows for the design review's findings. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics.
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at 02:33 UTC, whose `make check` ran every row: 14.8 minutes of wall time on 8 cores and 82.7 minutes of user CPU (`/usr/bin/time`), ending SIGNOFF OPEN for `signoff/azowellbias.toml` with 41 of 47 rows met (the six open rows are the model's and the logic's, not built yet) and SIGNOFF PASS for `signoff/ota.toml`. Every figure in the tables agrees with that run to the digits given. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C).
+The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at 03:18 UTC, whose `make check` ran every row: 19.1 minutes of wall time on 8 cores and 106.9 minutes of user CPU (`/usr/bin/time`), ending SIGNOFF OPEN for `signoff/azowellbias.toml` with 46 of 47 rows met (the open row is the model's, not built yet) and its two planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught. Every figure in the tables agrees with that run to the digits given. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C).
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ The comparator's offset sigma over 20 samples at typ is 0.61 mV (at most 1 mV). 
 
 A 120 mV VDD fall in 10 us at 1.8 ms in the whole loop (`make vdd-fall`) is given in the design notes, section 8.6, and the corner crossings in section 8.3.
 
-**Run time.** In that run each 2.1 ms loop run took 4.1 minutes at typ, 3.0 at slow_cold and 5.9 at fast_hot of wall time, 4.4 for each IBIAS end, and each 1.6 ms run of the junction case 5.5, 3.5 and 8.1, with eight runs sharing the eight cores. The junction case at fast_hot is still over the plan's budget of 6 minutes of CPU for a loop run, which stays open in `signoff/pending` (design notes, section 8.1). The whole of `.ci/run` took 82.7 minutes of user CPU, within the 160 that CI may use on a two-core machine. The same benches, before the block benches shared one IBIAS subcircuit, took 179.6 minutes in the clean-clone run of 01:10 UTC on the machine of that day, so the margin depends on the machine (design notes, section 8.1.1).
+**Run time.** In that run each 2.1 ms loop run took 6.0 minutes at typ, 3.8 at slow_cold and 7.6 at fast_hot of wall time, 5.7 and 5.9 for the IBIAS ends, and each 1.6 ms run of the junction case 7.2, 4.6 and 10.2, with eight runs sharing the eight cores. Four of the eight runs are over the plan's budget of 6 minutes of CPU for a loop run, which stays open in `signoff/pending` (design notes, section 8.1). The whole of `.ci/run` took 106.9 minutes of user CPU, within the 160 that CI may use on a two-core machine. The analog benches took 179.6 minutes in the clean-clone run of 01:10 UTC on the machine of that day, so the margin depends on the machine (design notes, section 8.1.1).
 
 Rows not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI prints.
 

@@ -218,7 +218,7 @@ The loop runs to the end at every corner. In the sign-off run of 2026-12-23, sta
 
 In the sign-off run of 2026-12-23, started at 10:28 UTC, the 5 ms loop runs took 11.0, 8.8 and 14.8 minutes at typ, slow_cold and fast_hot, and the 3 ms runs of the junction case 10.4, 7.2 and 14.3 minutes. At the monitor's null the loop limit-cycles at about 45 edges a millisecond at fast_hot (traced run of 2026-12-23), and each edge takes about 350 time points, so the junction case costs more for each millisecond than the hold at the ceiling.
 
-**Shorter runs.** Most of the 5 ms run waited for the swept reference. Its ramp is now 0.95 ms each way, where the averaged sweep still agrees with a DC sweep within 0.02 % (section 8), and the loop stops at 2.1 ms; the junction case, which needs no sweep and settles within 1.0 ms of EN, stops at 1.6 ms. In the sign-off run of 2026-12-23, started at 23:12 UTC (`make check`, eight runs sharing the eight cores, wall time from each deck written to its log closed), the loop runs took 9.9, 7.0 and 12.9 minutes at typ, slow_cold and fast_hot, the runs with IBIAS at either end of its tolerance 9.8 and 10.3 minutes, and the junction case 12.6, 8.4 and 17.8 minutes. Each run is one ngspice thread, so its wall time is close to its CPU time, and the plan's 6 minutes are still not met. In the clean-clone `.ci/run` of 2026-12-24, started at 02:33 UTC, on a faster machine, the same runs took 4.1, 3.0 and 5.9 minutes, 4.4 for each IBIAS end, and 5.5, 3.5 and 8.1 in the junction case, so only the junction case at fast_hot still misses the budget.
+**Shorter runs.** Most of the 5 ms run waited for the swept reference. Its ramp is now 0.95 ms each way, where the averaged sweep still agrees with a DC sweep within 0.02 % (section 8), and the loop stops at 2.1 ms; the junction case, which needs no sweep and settles within 1.0 ms of EN, stops at 1.6 ms. In the sign-off run of 2026-12-23, started at 23:12 UTC (`make check`, eight runs sharing the eight cores, wall time from each deck written to its log closed), the loop runs took 9.9, 7.0 and 12.9 minutes at typ, slow_cold and fast_hot, the runs with IBIAS at either end of its tolerance 9.8 and 10.3 minutes, and the junction case 12.6, 8.4 and 17.8 minutes. Each run is one ngspice thread, so its wall time is close to its CPU time, and the plan's 6 minutes are still not met. In the clean-clone `.ci/run` of 2026-12-24, started at 02:33 UTC, on a faster machine, the same runs took 4.1, 3.0 and 5.9 minutes, 4.4 for each IBIAS end, and 5.5, 3.5 and 8.1 in the junction case, so only the junction case at fast_hot still misses the budget. In the clean-clone run started at 03:18 UTC, on the same machine with the logic's flow running beside them, they took 6.0, 3.8 and 7.6 minutes, 5.7 and 5.9, and 7.2, 4.6 and 10.2, so the run time of a loop run varies by about 30 % from one run to the next on one machine.
 
 ### 8.1.1 CPU time of the sign-off
 
@@ -236,7 +236,7 @@ Each failure was "timestep too small" at a decision edge. A reltol of 1e-3 in th
 
 What remains is the figures' own cost: eight loop runs of several minutes each, 120 monitor runs of about a quarter to half a minute, each spending about 40 % of its time points in the 0.2 ms start of the supplies and the stage, and two whole-circuit benches at three corners. The clean-clone `.ci/run` of 2026-12-24, started at 01:10 UTC, took 30.3 minutes of wall time on 8 cores and 179.6 minutes of user CPU, over the budget. By bench, from its runs' wall times: the eight loop runs 81 minutes (8.4, 6.1 and 12.5 at typ, slow_cold and fast_hot, 9.0 for each IBIAS end, and 12.5, 7.7 and 15.7 in the junction case), the monitor 64, start-up 12, sequencing 11, the comparator 7 and the rest 5.
 
-The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, took 14.8 minutes of wall time and 82.7 minutes of user CPU, within the budget. Its benches differ from the earlier run's only in the block benches' IBIAS copies, which moved into one shared subcircuit (`driver`, `driver_loop`, `driver_release` and `pump`), which moved four of their figures at typ in the fifth or sixth significant digit (their other corners were not compared with the earlier run). By bench, from its runs' wall times: the loop 38.7 minutes, the monitor 27.4, start-up 5.4, sequencing 4.9, the comparator 3.1 and the rest 1.4. Every run took less than half its time in the earlier run, so the budget is met on this machine and was not on the earlier one.
+The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, took 14.8 minutes of wall time and 82.7 minutes of user CPU, within the budget. Its benches differ from the earlier run's only in the block benches' IBIAS copies, which moved into one shared subcircuit (`driver`, `driver_loop`, `driver_release` and `pump`), which moved four of their figures at typ in the fifth or sixth significant digit (their other corners were not compared with the earlier run). By bench, from its runs' wall times: the loop 38.7 minutes, the monitor 27.4, start-up 5.4, sequencing 4.9, the comparator 3.1 and the rest 1.4. Every run took less than half its time in the earlier run, so the budget is met on this machine and was not on the earlier one. The clean-clone run started at 03:18 UTC, which added the logic's bench and flow (section 10), took 19.1 minutes of wall time and 106.9 minutes of user CPU. Its loop runs took 50.9 minutes, the monitor 32.8, start-up 8.1, sequencing 5.4, the comparator 4.7 and the rest 2.8, and the logic's flow about 1 minute.
 
 ### 8.2 Mismatch at slow_cold
 
@@ -354,7 +354,7 @@ The logic bench `tb/bias_control_tb.sv` closes a behavioural loop round `bias_co
 
 The reset test `tb/bias_control_reset_tb.sv` starts with every input unknown, and samples the outputs ten times over 1 us after EN low at power-up, DONE low with EN unknown, EN high before DONE, and EN or DONE dropped after two reversals, with the comparator outputs unknown whenever EN is low. It counts every unknown output bit.
 
-The planted fault `logic_flags_cleared_by_en` clears the flags with EN alone, so the toggles before DONE set both of them. The bench counts it as a failure, and `signoff run` shows it caught by `logic_bench`.
+The planted fault `logic_flags_cleared_by_en` clears the flags with EN alone, so the toggles before DONE set both of them. In the clean-clone CI run started at 03:18 UTC, `signoff run` showed it caught by `logic_bench` with 112856 failed checks.
 
 ### 10.2 Place, route and timing
 
@@ -362,7 +362,7 @@ The planted fault `logic_flags_cleared_by_en` clears the flags with EN alone, so
 
 Each comparator output is a clock of 1 us period (`monitor` and `ceiling`), because either can reverse the direction. A comparator decides in no less than 3.5 us (`comparator_delay` at fast_hot), so the direction cannot complete a cycle in less than about 7 us. EN, DONE and the floor flag have an input delay of 200 ns against the monitor clock, which times the recovery and removal of the flags' clear, and the outputs have an output delay of 200 ns and a 5 fF load. Each flag's output gates its own clock, which is a timing loop through the flip-flop. The SDC cuts the loop at the flag's input of the gate, so that no clock arc is lost, and the timing script stops if the tool breaks a loop by itself, if a flip-flop has no clock, or if either clear lacks its recovery or removal check. The pulse that a flag ends is about 0.15 ns long at the fast corner and 0.36 to 0.40 ns at the slow one, against a minimum pulse width of 0.06 to 0.08 ns and 0.14 to 0.22 ns in the Liberty files. That margin was estimated by hand from the routed netlist's delays and is not a scripted check.
 
-The table below gives the timing of the routed design in the run of `signoff sim ... logic_flow` on 2026-12-24.
+The table below gives the timing of the routed design in the run of `signoff sim ... logic_flow` on 2026-12-24, whose figures the clean-clone CI run started at 03:18 UTC repeated.
 
 | Corner | Worst setup slack | Worst hold slack | Worst recovery slack |
 |---|---|---|---|
