@@ -77,6 +77,12 @@ def test_bench_counts_a_wrong_gear(tmp_path):
     assert logic_sim.read_figure(result.stdout + FINISHED, "unknown_outputs") == 0
 
 
+def test_reset_test_counts_flags_never_cleared(tmp_path):
+    result = run(CASES / "logic_no_clear.v", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert logic_sim.read_figure(result.stdout + FINISHED, "unknown_outputs") > 0
+
+
 @pytest.mark.parametrize("netlist", ["logic_garbled.v", "no_such_netlist.v"])
 def test_broken_or_missing_netlist_fails(netlist, tmp_path):
     result = run(CASES / netlist, tmp_path)

@@ -236,13 +236,13 @@ Each failure was "timestep too small" at a decision edge. A reltol of 1e-3 in th
 
 What remains is the figures' own cost: eight loop runs of several minutes each, 120 monitor runs of about a quarter to half a minute, each spending about 40 % of its time points in the 0.2 ms start of the supplies and the stage, and two whole-circuit benches at three corners. The clean-clone `.ci/run` of 2026-12-24, started at 01:10 UTC, took 30.3 minutes of wall time on 8 cores and 179.6 minutes of user CPU, over the budget. By bench, from its runs' wall times: the eight loop runs 81 minutes (8.4, 6.1 and 12.5 at typ, slow_cold and fast_hot, 9.0 for each IBIAS end, and 12.5, 7.7 and 15.7 in the junction case), the monitor 64, start-up 12, sequencing 11, the comparator 7 and the rest 5.
 
-The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, took 14.8 minutes of wall time and 82.7 minutes of user CPU, within the budget. Its benches differ from the earlier run's only in the block benches' IBIAS copies, which moved into one shared subcircuit (`driver`, `driver_loop`, `driver_release` and `pump`), which moved four of their figures at typ in the fifth or sixth significant digit (their other corners were not compared with the earlier run). By bench, from its runs' wall times: the loop 38.7 minutes, the monitor 27.4, start-up 5.4, sequencing 4.9, the comparator 3.1 and the rest 1.4. Every run took less than half its time in the earlier run, so the budget is met on this machine and was not on the earlier one. The clean-clone run started at 03:18 UTC, which added the logic's bench and flow (section 10), took 19.1 minutes of wall time and 106.9 minutes of user CPU. Its loop runs took 50.9 minutes, the monitor 32.8, start-up 8.1, sequencing 5.4, the comparator 4.7 and the rest 2.8, and the logic's flow about 1 minute.
+The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, took 14.8 minutes of wall time and 82.7 minutes of user CPU, within the budget. Its benches differ from the earlier run's only in the block benches' IBIAS copies, which moved into one shared subcircuit (`driver`, `driver_loop`, `driver_release` and `pump`), which moved four of their figures at typ in the fifth or sixth significant digit (their other corners were not compared with the earlier run). By bench, from its runs' wall times: the loop 38.7 minutes, the monitor 27.4, start-up 5.4, sequencing 4.9, the comparator 3.1 and the rest 1.4. Every bench, and each of the eight loop runs, took less than half its time in the earlier run, so the budget is met on this machine and was not on the earlier one. The clean-clone run started at 03:18 UTC, which added the logic's bench and flow (section 10), took 19.1 minutes of wall time and 106.9 minutes of user CPU. Its loop runs took 50.9 minutes, the monitor 32.8, start-up 8.1, sequencing 5.4, the comparator 4.7 and the rest 2.8, and the logic's flow about 1 minute.
 
 ### 8.2 Mismatch at slow_cold
 
 `make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, on the circuit of sections 2 to 7 with 2.1 ms runs (2026-12-24, started at 00:41 UTC, 22.5 minutes of wall time and 154 minutes of user CPU on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.006 to 1.049 (at most 1.5), the highest bias 430.7 to 491.9 mV (at most 500), settling 1.35 to 1.56 ms from EN (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. Every sample settles at least 0.04 ms before the hold window begins. The run of 2026-12-23 at 11:44 UTC, on the circuit before the mended driver and k = 55/32, with 5 ms runs and the settled leakage read with `abs`, had given 1.129 to 1.184, 433.5 to 487.2 mV and 1.39 to 1.62 ms.
 
-The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. A fast VDD fall has not been run with mismatch at the other corners.
+The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. Neither the loop's highest bias with mismatch nor a fast VDD fall from such a sample has been run at typ or fast_hot, and that stays open in `signoff/pending`.
 
 The table below gives each run.
 
