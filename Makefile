@@ -8,7 +8,7 @@ KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
 JOBS        ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-sim logic-flow layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall test signoff check clean
+.PHONY: all logic logic-sim logic-flow layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall monte-carlo plots test signoff check clean
 
 # Every parameter that a row sets is given, so that only the plain loop runs
 # and not the other cases of its rows.
@@ -122,6 +122,30 @@ vdd-fall: logic layout
 	-signoff sim --out build/vdd-fall-fast-hot $(CONFIG) loop --corner fast_hot $(FALL) --at temp=70
 	$(call figures,build/vdd-fall-typ,typ_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_27.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
 	$(call figures,build/vdd-fall-fast-hot,fast_hot_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_70.0_vdd_fall_0.12,bias_mv fall_start_mv fall_peak_mv)
+
+# ---- error model -------------------------------------------------------------
+# Block runs of the model bench without the loop: nominal at 0, 27 and 70 C,
+# and 20 fixed-seed mismatch samples in the junction case at 70 C, where the
+# monitor has a null. signoff sim judges model_agreement on them, which these
+# runs leave unmeasured, so its exit status is printed and not used; the
+# Monte Carlo fails where a run or a figure is missing. Not in CI.
+MC := build/monte-carlo
+monte-carlo: logic layout
+	-signoff sim -j $(JOBS) --samples 0 --out $(MC)/nominal $(CONFIG) model --corner typ,slow_cold,fast_hot --at loop=0 --at junction=0 --at temp=0,27,70
+	-signoff sim -j $(JOBS) --samples 20 --out $(MC)/junction $(CONFIG) model --corner typ,slow_cold,fast_hot --at loop=0 --at junction=1 --at temp=70
+	$(PYTHON) -m model.monte_carlo --out $(MC) --samples 100000 --seed 1 $(MC)/nominal $(MC)/junction
+
+# ---- datasheet plots ---------------------------------------------------------
+# Loop and ota_loop runs at the three corners with their waves written, and
+# the nominal model runs and bias error of make monte-carlo. --corner puts the
+# quiescent rows, which hold at typ only, on fast_hot too, where they miss, so
+# the loop's exit status is printed and not used; doc/plots.py fails where a
+# run, a file or a figure is missing.
+PLOTS := build/plots
+plots: logic layout monte-carlo
+	-signoff sim -j $(JOBS) --out $(PLOTS)/loop $(CONFIG) loop --corner typ,slow_cold,fast_hot $(PLAIN) --at wave=1
+	signoff sim -j $(JOBS) --out $(PLOTS)/ota_loop $(CONFIG) ota_loop --corner typ,slow_cold,fast_hot --at wave=1
+	$(PYTHON) doc/plots.py --loop $(PLOTS)/loop --model $(MC)/nominal --ota $(PLOTS)/ota_loop --monte-carlo $(MC)/bias_error.npz --out doc
 
 # ---- tests and sign-off -----------------------------------------------------
 test:

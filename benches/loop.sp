@@ -91,8 +91,24 @@ iextra_m22 VNW xdut.xsense.mid22 0
 * loop has settled at every corner. The leakage ratio needs the whole 2.1 ms
 * sweep of the reference, so a shorter run prints no leak_ratio.
 .param stop=2.1m
+.param hold=0.4m
 .csparam stop_time={stop}
-.csparam hold_start={stop-0.4m}
+.csparam hold_start={stop-hold}
+
+* ---- start near the settled point ---------------------------------------------
+* The model's command bench compares its settled bias with a short run of this
+* deck. With preset > 0, a current into the 10 pF hold capacitor lifts VHOLD
+* by preset volts over preset_time from 330 us, after DONE at every corner, so
+* the loop skips most of its climb. A lift at many times the pump's fast gear
+* drives displacement current through the sense arrays, and the monitor turns
+* the loop down and into its slow gear. The rows run without it.
+.param preset=0
+.param preset_time=190u
+.param wave=0
+.csparam wave_set={wave}
+.param preset_current={preset * 10p / preset_time}
+ipreset VDD xdut.vhold pwl(0 0 330u 0 331u {preset_current} {331u + preset_time} {preset_current}
++ {332u + preset_time} 0)
 .csparam vdd_fall_set={vdd_fall > 0 ? 1 : 0}
 
 .control
@@ -156,12 +172,25 @@ tran 1u $&stop_time 0 1u uic
 * settled bias and ripple over the hold window
 let bias = v(VNW) - v(VDD)
 let half = vecmax(v(VDD)) / 2
+* waveform for the datasheet's plots, only where asked
+if wave_set > 0
+  wrdata loop_wave.txt bias v(xdut.done) v(READY)
+end
 meas tran bias_final avg bias from=$&hold_start to=$&stop_time
 meas tran bias_high max bias from=$&hold_start to=$&stop_time
 meas tran bias_low min bias from=$&hold_start to=$&stop_time
 meas tran bias_peak max bias from=100u to=$&stop_time
 meas tran t_release when v(xdut.done)=$&half rise=1 td=100u
 meas tran bias_floor min bias from=t_release to=$&stop_time
+* settled bias over whole ripple periods, between the first and last upward
+* crossings of the hold window's average
+meas tran cycle_start when bias=$&bias_final rise=1 td=$&hold_start
+meas tran cycle_end when bias=$&bias_final rise=last
+meas tran bias_cycles avg bias from=$&cycle_start to=$&cycle_end
+let bias_cycles_mv = bias_cycles * 1000
+let cycles_ms = (cycle_end - cycle_start) * 1000
+echo "bias_cycles_mv = $&bias_cycles_mv"
+echo "cycles_ms = $&cycles_ms"
 * up-bias current and the monitor's decision at DONE (design review D2)
 let iup = abs(@n.xdut.xbias.xc8.nsg13_lv_pmos[ids])
 meas tran iup_done find iup at=$&t_release
@@ -258,11 +287,8 @@ end
 if stop_time ge 2.1m
   let leak_hold = i(vref_d1) + i(vref_hold) - abs(@n.xref_hold.nsg13_lv_pmos[ijd])
   let leak_sweep = i(vref_d2) - i(vref_ramp) - abs(@n.xref_sweep.nsg13_lv_pmos[ijd])
-  meas tran period_start when bias=$&bias_final rise=1 td=$&hold_start
-  meas tran period_end when bias=$&bias_final rise=last
-  meas tran leak_settled avg leak_hold from=$&period_start to=$&period_end
-  let periods_ms = (period_end - period_start) * 1000
-  echo "info: settled leakage averaged over $&periods_ms ms of whole periods"
+  meas tran leak_settled avg leak_hold from=$&cycle_start to=$&cycle_end
+  echo "info: settled leakage averaged over $&cycles_ms ms of whole periods"
 
   * Branches meet at equal bias where t_up + t_down = 2.3 ms, and 5 us is
   * 2.6 mV of bias. The points lie half a step clear of the ramp's corners,

@@ -80,6 +80,10 @@ vmeter_n   copies_n  inn  0
 + v(xota.xcore.first_p)=0.27 v(xota.xcore.first_n)=0.27
 + v(xota.xcore.zero_p)=0.27 v(xota.xcore.zero_n)=0.27
 
+* loop gains are written for the datasheet's plots where wave is set
+.param wave=0
+.csparam wave_set={wave}
+
 .control
 * ngspice's fallback, a transient operating point, runs only 10 us by
 * default, which leaves this loop unsettled. Give it 2 ms and ramp the
@@ -117,6 +121,10 @@ let gain_dm = db(ac2.t_dm)
 let phase_dm = 180/pi*cph(ac2.t_dm)
 let gain_cm = db(t_cm)
 let phase_cm = 180/pi*cph(t_cm)
+* loop gains for the datasheet's plots, only where asked
+if wave_set > 0
+  wrdata ota_loop_wave.txt gain_dm phase_dm gain_cm phase_cm
+end
 meas ac dc_gain_dm_db find gain_dm at=1
 meas ac dc_gain_cm_db find gain_cm at=1
 meas ac crossing_dm when gain_dm=0

@@ -1,0 +1,272 @@
+# ----------------------------------------------------------------------------
+# monte_carlo.py  long Monte Carlo of bias error and leakage
+# ----------------------------------------------------------------------------
+"""Error budget of the held bias from the model bench's block runs.
+
+Every source is a Gaussian of the spread seen over the fixed-seed mismatch
+samples, referred to the well, except temperature, which is uniform from 0
+to 70 C over the nominal runs, and IBIAS, whose 3 % tolerance is taken as
+three sigma. The bias error of a draw is its held bias less the nominal
+model's at the corner's own temperature. Each source's share is its own
+variance over the sum, from a run with that source alone.
+
+    python3 -m model.monte_carlo --out OUT RUNS... [--samples N] [--seed S]
+"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import stats
+
+from . import spice
+
+CORNERS = ("typ", "slow_cold", "fast_hot")
+TEMPS = (0.0, 27.0, 70.0)
+IBIAS_SIGMA_PCT = 1.0
+NONE_MV = 500.0             # the bench's value for a null outside the sweep
+
+
+class BudgetError(RuntimeError):
+    pass
+
+
+# ---- reading the runs --------------------------------------------------------
+def read_figures(path):
+    """The 'name = value' lines of one command bench's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"no log {path}")
+    found = spice.figures(path.read_text())
+    for name in ("model_bias_mv", "ceiling_threshold_mv", "model_ceiling_bias_mv"):
+        if name not in found:
+            raise BudgetError(f"{path}: no {name}")
+    return found
+
+
+def run_folders(roots):
+    """Run folders of the model bench under signoff sim outputs, by name."""
+    folders = {}
+    for root in roots:
+        found = {p.name: p for p in Path(root).glob("spec/model/*") if p.is_dir()}
+        if not found:
+            raise BudgetError(f"no model runs under {root}")
+        folders.update(found)
+    return folders
+
+
+def pick(folders, corner, temp, junction, sample=None):
+    pattern = re.compile(rf"^{corner}_junction_{junction:.1f}_loop_0\.0_temp_{temp:.1f}"
+                         + (rf"_sample_{sample}$" if sample else "$"))
+    names = [n for n in folders if pattern.match(n)]
+    if len(names) != 1:
+        raise BudgetError(f"{len(names)} runs match {pattern.pattern}")
+    return folders[names[0]]
+
+
+# ---- per-source spreads from the samples --------------------------------------
+def contributions(run):
+    """Each source's part of the held bias, in well mV."""
+    slope = abs(run.get("monitor_slope_v_per_v", 0.0)) or np.nan
+    ceiling = {
+        "ceiling level shift": run["ceiling_threshold_mv"],
+        "ceiling comparator offset": run["ceiling_offset_mv"],
+    }
+    ceiling["ceiling hysteresis, delay and pump"] = (run["model_ceiling_bias_mv"] - ceiling["ceiling level shift"]
+                                                     - ceiling["ceiling comparator offset"])
+    monitor = {}
+    if run["model_null_bias_mv"] < NONE_MV:
+        monitor = {
+            "sense arrays": run["array_null_mv"],
+            "current mirrors": run["copy_null_mv"] - run["array_null_mv"],
+            "stage offset": run["stage_offset_mv"] / slope,
+            "monitor comparator offset": -run["comparator_offset_mv"] / slope,
+        }
+        monitor["monitor hysteresis, delay and pump"] = run["model_null_bias_mv"] - sum(monitor.values())
+    return ceiling, monitor
+
+
+def spreads(nominal, samples):
+    """Sigma of each source over the samples, about the nominal run."""
+    base_ceiling, base_monitor = contributions(nominal)
+    parts = [contributions(s) for s in samples]
+    sigma = {}
+    for name in base_ceiling:
+        sigma[name] = float(np.std([c[name] - base_ceiling[name] for c, _ in parts], ddof=1))
+    for name in base_monitor:
+        values = [m[name] - base_monitor[name] for _, m in parts if name in m]
+        if len(values) != len(parts):
+            raise BudgetError(f"{len(parts) - len(values)} samples have no null for {name}")
+        sigma[name] = float(np.std(values, ddof=1))
+    return sigma
+
+
+# ---- held bias of a draw -----------------------------------------------------
+def held_bias(ceiling, ceiling_ripple, null, null_ripple):
+    """The loop holds where it is first turned down: the lower cycle peak."""
+    by_ceiling = ceiling + ceiling_ripple / 2 <= null + null_ripple / 2
+    return np.where(by_ceiling, ceiling, null), by_ceiling
+
+
+def draw(case, sigma, generator, count, only=None):
+    """Held bias of count draws, with every source or only one of them."""
+    temps = case["temps"]
+    if only is None or only == "temperature":
+        temp = generator.uniform(temps[0], temps[-1], count) if len(temps) > 1 else np.full(count, temps[0])
+    else:
+        temp = np.full(count, case["temp"])
+    ceiling = np.interp(temp, temps, case["ceiling"])
+    null = np.interp(temp, temps, case["null"])
+
+    def gaussian(name, scale=1.0):
+        if only is not None and only != name:
+            return np.zeros(count)
+        return generator.standard_normal(count) * sigma[name] * scale
+
+    for name in sigma:
+        if name.startswith("ceiling"):
+            ceiling = ceiling + gaussian(name)
+        elif name != "noise" and name != "IBIAS tolerance":
+            null = null + gaussian(name)
+    ceiling = ceiling + gaussian("IBIAS tolerance")
+    noise = gaussian("noise")
+    held, by_ceiling = held_bias(ceiling, case["ceiling_ripple"], null, case["null_ripple"])
+    return held + noise, temp, by_ceiling
+
+
+# ---- leakage over its minimum ------------------------------------------------
+def leakage_ratios(held, ripple, temp, curves, bins=400):
+    """Reference leakage averaged over the ripple triangle about each held
+    bias, over its minimum at that temperature. Log leakage is interpolated
+    between the nominal temperatures, on a grid that the draws look up."""
+    temps = np.array(sorted(curves))
+    bias = curves[temps[0]][0]
+    logs = np.array([np.log(np.abs(curves[t][1])) for t in temps])
+    temp_grid = np.linspace(temps[0], temps[-1], 71)
+    rows = np.array([[np.interp(t, temps, logs[:, k]) for k in range(bias.size)] for t in temp_grid])
+    bias_grid = np.linspace(held.min() - 1.0, held.max() + 1.0, bins)
+    offsets = np.linspace(-0.5, 0.5, 21) * ripple
+    table = np.array([np.mean(np.exp(np.interp(bias_grid[:, None] + offsets, bias, row)), axis=1)
+                      / np.exp(row.min()) for row in rows])
+    column = np.interp(held, bias_grid, np.arange(bins))
+    line = np.interp(temp, temp_grid, np.arange(temp_grid.size))
+    c0 = np.minimum(np.floor(column).astype(int), bins - 2)
+    r0 = np.minimum(np.floor(line).astype(int), temp_grid.size - 2)
+    fc, fr = column - c0, line - r0
+    return ((1 - fr) * ((1 - fc) * table[r0, c0] + fc * table[r0, c0 + 1])
+            + fr * ((1 - fc) * table[r0 + 1, c0] + fc * table[r0 + 1, c0 + 1]))
+
+
+def reference_curve(folder):
+    raw = spice.read_raw(Path(folder) / "reference.raw")
+    bias = raw["v(ref_well)"] - raw["v(ref_vdd)"]
+    leakage = raw["i(vdrain)"] + raw["i(vwell_amm)"] - np.abs(raw["i(@n.xref.nsg13_lv_pmos[ijd])"])
+    return bias * 1e3, leakage
+
+
+# ---- one corner --------------------------------------------------------------
+def corner_budget(folders, corner, case_name, count, seed, sample_count):
+    """Budget of one corner and case: sigma, share and 3-sigma of each source."""
+    junction = case_name == "junction"
+    corner_temp = {"typ": 27.0, "slow_cold": 0.0, "fast_hot": 70.0}[corner]
+    temps = (70.0,) if junction else TEMPS
+    nominal = {t: read_figures(pick(folders, corner, t, 1 if junction else 0) / "command.log") for t in temps}
+    ref_temp = 70.0 if junction else corner_temp
+    base = nominal[ref_temp]
+
+    # spreads come from the junction samples at 70 C, where the monitor has a null
+    sampled_nominal = read_figures(pick(folders, corner, 70.0, 1) / "command.log")
+    samples = [read_figures(pick(folders, corner, 70.0, 1, k) / "command.log")
+               for k in range(1, sample_count + 1)]
+    sigma = spreads(sampled_nominal, samples)
+    sigma["IBIAS tolerance"] = abs(base["ceiling_ibias_mv_per_pct"]) * IBIAS_SIGMA_PCT
+    sigma["noise"] = base["noise_bias_mv"]
+
+    case = {
+        "temps": np.array(temps), "temp": ref_temp,
+        "ceiling": np.array([nominal[t]["model_ceiling_bias_mv"] for t in temps]),
+        "null": np.array([nominal[t]["model_null_bias_mv"] if nominal[t]["model_null_bias_mv"] < NONE_MV
+                          else np.inf for t in temps]),
+        "ceiling_ripple": base["model_ceiling_ripple_mv"],
+        "null_ripple": base.get("model_null_ripple_mv", 0.0),
+    }
+    generator = np.random.default_rng(seed)
+    held, temp, by_ceiling = draw(case, sigma, generator, count)
+    error = held - base["model_bias_mv"]
+    sources = list(sigma) + ([] if junction else ["temperature"])
+    alone = {}
+    for name in sources:
+        h, _, _ = draw(case, sigma, np.random.default_rng(seed + 1 + sources.index(name)), count, only=name)
+        alone[name] = float(np.var(h - base["model_bias_mv"]))
+    total_alone = sum(alone.values()) or 1.0
+    # the reference device carries no junction case, so only the natural case has a ratio
+    ratio = None
+    if not junction:
+        curves = {t: reference_curve(pick(folders, corner, t, 0)) for t in TEMPS}
+        ratio = np.empty_like(held)
+        for ripple in {case["ceiling_ripple"], case["null_ripple"]}:
+            chosen = by_ceiling == (ripple == case["ceiling_ripple"])
+            if np.any(chosen):
+                ratio[chosen] = leakage_ratios(held[chosen], ripple, temp[chosen], curves)
+    return {
+        "corner": corner, "case": case_name, "count": count, "seed": seed,
+        "nominal_mv": base["model_bias_mv"], "error": error, "ratio": ratio,
+        "by_ceiling": float(np.mean(by_ceiling)),
+        "sources": {name: {"sigma_mv": sigma.get(name, np.sqrt(alone[name])),
+                           "three_sigma_mv": 3 * np.sqrt(alone[name]),
+                           "share": alone[name] / total_alone} for name in sources},
+    }
+
+
+# ---- report ------------------------------------------------------------------
+def report(budgets):
+    lines = []
+    for b in budgets:
+        e = b["error"]
+        lines += [
+            f"== {b['corner']} {b['case']}: {b['count']} draws, seed {b['seed']}, "
+            f"nominal held bias {b['nominal_mv']:.2f} mV, held by the ceiling in {100 * b['by_ceiling']:.1f} %",
+            f"   bias error mean {np.mean(e):+.2f} mV, sigma {np.std(e):.2f} mV, 3-sigma {3 * np.std(e):.2f} mV, "
+            f"{100 * stats.norm.cdf(-3):.3f} to {100 * stats.norm.cdf(3):.3f} % "
+            f"{np.percentile(e, 100 * stats.norm.cdf(-3)):+.2f} to {np.percentile(e, 100 * stats.norm.cdf(3)):+.2f} mV",
+        ]
+        if b["ratio"] is not None:
+            lines.append(f"   leakage over its minimum: mean {np.mean(b['ratio']):.3f}, "
+                         f"{100 * stats.norm.cdf(3):.3f} % {np.percentile(b['ratio'], 100 * stats.norm.cdf(3)):.3f}, "
+                         f"largest {np.max(b['ratio']):.3f}")
+        lines += [
+            f"   {'source':38s} {'sigma mV':>9s} {'3-sigma mV':>11s} {'share %':>8s}",
+        ]
+        for name, s in sorted(b["sources"].items(), key=lambda item: -item[1]["share"]):
+            lines.append(f"   {name:38s} {s['sigma_mv']:9.3f} {s['three_sigma_mv']:11.3f} {100 * s['share']:8.1f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="long Monte Carlo of the model's bias error")
+    parser.add_argument("runs", nargs="+", help="signoff sim output folders of the model bench")
+    parser.add_argument("--out", required=True, help="folder for the budget and the histogram data")
+    parser.add_argument("--samples", type=int, default=100000)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--mismatch-samples", type=int, default=20)
+    args = parser.parse_args(argv)
+    try:
+        folders = run_folders(args.runs)
+        budgets = [corner_budget(folders, corner, case, args.samples, args.seed, args.mismatch_samples)
+                   for case in ("natural", "junction") for corner in CORNERS]
+    except (BudgetError, spice.SimulationError) as failure:
+        print(f"monte carlo failed: {failure}", file=sys.stderr)
+        return 1
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    text = report(budgets)
+    (out / "budget.txt").write_text(text)
+    np.savez(out / "bias_error.npz", **{f"{b['corner']}_{b['case']}": b["error"] for b in budgets})
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

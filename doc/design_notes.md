@@ -376,3 +376,32 @@ The detailed router left no violation. The slack is set almost wholly by the 200
 | Floorplan stopped with PDN-0185 | a 35 um core is narrower than the platform's TopMetal1 straps need (about 54 um) | a 60 um core |
 | Synthesis timed a clock period of 0 | the stock flow reads the period from the SDC's `clk_period` variable, and the first SDC gave it inline | the SDC sets `clk_period` |
 | Detailed routing took 58 and 245 s on one Metal3 spacing error | the `monitor_up` pin sat against the vias of the VDD ring, 1.26 um from the die edge with the platform's 17.5 um margin | a 20 um core margin, after which routing took 6 to 8 s |
+
+## 11 Error and noise model
+
+`model/` is the error and noise model, run as the command bench `model` (`python3 -m model.bench`). At the bench's corner it simulates the blocks through signoff's header and cell netlist, the extracted OTA included, fits the parameters below, and solves for the held bias. It then runs the whole loop on transistors and prints `bias_error_mv`, the difference between the two settled biases. `model_agreement` judges it at every corner in the plain case, and the project row `model_junction` in the junction case at 70 C, where the monitor and not the ceiling sets the bias (design review E5).
+
+| Deck | What it gives |
+|---|---|
+| `ceiling.sp`, well ramped up and down at 2 mV/us | the level shift's zero and gain, with IBIAS from the rppd reference and with a plain 250 and 257.5 nA |
+| `ceiling.sp`, triangles of 4, 6 and 10 mV at 0.02, 0.1 and 0.5 mV/us | the ceiling comparator's trip points against ramp rate |
+| `comparator.sp`, the same triangles | the monitor comparator's trip points against ramp rate |
+| `monitor.sp`, well ramped up and down at 1 mV/us | the arrays' difference, the stage's input current and its output against bias, each the mean of the two branches |
+| `monitor.sp`, well held for 600 us | the stage's settled output at the bias where the loop would turn |
+| `monitor.sp`, well ramped through that bias at 0.25 mV/us | the stage's lag |
+| `pump.sp` | the slow gear's slews and the well's overshoot past each reversal, with the junction load |
+| `noise.sp`, `comparator_noise.sp` | `.noise` of the stage with the well held at the null, and of the comparator at its trip point |
+| `reference.sp` | the reference device's leakage against bias (DC) |
+
+The comparators' trip points are fitted to trip = static + sqrt(2 q r) + t0 r against the ramp rate r of their input. The loop cycles between the ceiling's or the monitor's up trip at the up slew plus the driver's overshoot, and its down trip at the down slew less the overshoot, and holds at whichever turns it down first. The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient: the output noise is integrated from 1 Hz to a band of 1/(2 t_d), where t_d is the comparator's decision time at the loop's ramp rate, and referred to the well by the monitor's slope or the level shift's gain.
+
+The failures met on the way are listed below.
+
+| Symptom | Cause | Fix |
+|---|---|---|
+| The monitor's null at slow_cold, plain case, read 306 mV, and the loop was still asking up at 383 mV | the stacked pairs' middle nodes and the stage's pA mirrors settle over hundreds of microseconds at 0 C, so a ramp of 1 to 2 mV/us shows a transfer far from the settled one; the sweep had also begun at 200 us, before DONE at slow_cold (313 us) | every monitor run starts at 450 us, and the ramp's transfer is moved to the stage's output after a 600 us hold at the bias where the loop would turn |
+| A DC sweep of the monitor took 3.5 minutes for 11 points | every point of the extracted stage fell back to a transient operating point | not used |
+| The noise run at slow_cold took 3.7 minutes | Newton, gmin and source stepping failed in turn before ngspice's transient fallback | `optran 0 0 0 1u 500u 0` goes straight to a 500 us transient; 10 us left the stage 206 mV off its common mode |
+| The short loop run at slow_cold, plain case, never settled | a lift of the hold at 2 or 19 mV/us after DONE drove the monitor down with the sense arrays' displacement current, and the slow gear then climbed at 0.08 mV/us | the plain case runs from enable over 2.1 ms, as the loop bench does |
+| Junction case: a 20 us lift ended under the null at typ and fast_hot, but a 190 us lift of 230 mV overshot the null by 30 to 45 mV, and a 60 us lift of 170 mV drove the monitor down at slow_cold | the fast gear climbs by 0.3 to 0.45 mV/us during the lift, and a lift above a few mV/us trips the monitor | 190 mV over 140 us, stopping at 0.9 ms |
+| The loop's own cycle measures printed errors where the loop rests flat | no upward crossing in the hold window | the bench reads the waveform and takes the mean over whole periods itself; a flat loop's window mean stands for its bias |
