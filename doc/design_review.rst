@@ -5,7 +5,7 @@ azowellbias design review findings
 1 Findings
 ==========
 
-The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit, and all nine are mended. E1 to E6 come from the review of the corners circuit. E1 to E3 and E6 are mended, and E4 and E5 wait for parts that are not built yet.
+The plan was reviewed before design work by reading and hand calculation. The table below keeps each fault that was shown with a failing case, its severity, what was done and the run that covers it. Findings C1 to C3 came from a second review of the plan and were checked against the circuit as built. D1 to D9 come from the review of the first circuit, and all nine are mended. E1 to E6 come from the review of the corners circuit. E1 to E3, E5 and E6 are mended. E4 is met by a stated requirement on IBIAS, with the ceiling's sensitivity given in the datasheet, and its circuit fix is not built.
 
 .. list-table::
    :header-rows: 1
@@ -154,13 +154,13 @@ The plan was reviewed before design work by reading and hand calculation. The ta
    * - E4
      - The ceiling tracks IBIAS only because the bench builds IBIAS from the same rppd. With a plain 250 nA at the wcs resistors the loop peaked at 500.2 mV at slow_cold.
      - serious
-     - Planned: a ceiling set inside the IP from its own reference through a resistor ratio. It is not built yet because the specification's own model comes first, and this change to the ceiling shift is planned after it. Until then the port table states the tracking requirement, and the datasheet will give the ceiling's sensitivity to a plain IBIAS at each resistor corner.
-     - none yet; the part is listed in ``signoff/pending``
+     - The ports table and the datasheet, section 2.3, require IBIAS from a reference voltage over the kit's rppd. The model bench gives the ceiling and the held bias with a plain 250 nA and with 257.5 nA at each corner's resistor corner, so the datasheet states the sensitivity from fresh runs. A ceiling set inside the IP from its own reference through a resistor ratio would remove the requirement, and is not built.
+     - ``model`` prints ``ceiling_plain_mv``, ``model_bias_plain_mv`` and ``ceiling_ibias_mv_per_pct`` at every corner (datasheet, section 2.3)
    * - E5
      - At every locked corner the ceiling sets the bias, so a model that returned 455 mV would pass ``model_agreement`` while exercising none of the monitor's terms.
      - serious
-     - Planned: the model covers the ceiling's limit cycle and the monitor null, it is also compared in the junction case at 70 C, and its noise comes from ``.noise`` at the null with the well held there. It is not built yet because the model itself is not built.
-     - none yet; the model and its junction-case row are listed in ``signoff/pending``
+     - The model covers the ceiling's limit cycle and the monitor null, and takes the stage's noise from ``.noise`` at the null with the well held there. It is also compared with the transistors in the junction case at 70 C, where the monitor sets the bias.
+     - rows ``model_agreement`` and ``model_junction`` (``model``) at every corner; planted fault ``ceiling_inputs_swapped``
    * - E6
      - The settled leakage averaged ``abs`` of the reference device's currents, so the ripple's displacement current read as leakage. slow_cold and ss_passives_bcs, at the same bias and temperature, read 1.155 and 1.248.
      - serious
