@@ -39,10 +39,9 @@ def build(corner):
     """Every block parameter at this corner, and the model's settled bias."""
     found = {}
 
-    # ceiling level shift and its comparator
+    # ceiling level shift and its comparator, and in the plain case the
+    # shift with a plain IBIAS that does not track rppd (design review E4)
     shift = blocks.ceiling(corner)
-    plain = blocks.ceiling(corner, plain=True)
-    plain_high = blocks.ceiling(corner, plain=True, current=1.03 * 250e-9)
     ceiling_comparator = equations.Comparator(shift["law_up"], shift["law_down"])
     found.update({
         "ceiling_threshold_mv": shift["threshold"] * 1e3,
@@ -51,9 +50,14 @@ def build(corner):
         "ceiling_hysteresis_mv": ceiling_comparator.hysteresis * 1e3,
         "ceiling_charge_mv_us": shift["law_up"][1] * 1e9,
         "ceiling_delay_us": shift["law_up"][2] * 1e6,
-        "ceiling_plain_mv": plain["threshold"] * 1e3,
-        "ceiling_ibias_mv_per_pct": (plain_high["threshold"] - plain["threshold"]) * 1e3 / 3,
     })
+    plain = None
+    if not corner.junction:
+        plain, plain_high = blocks.ceiling_plain(corner)
+        found.update({
+            "ceiling_plain_mv": plain * 1e3,
+            "ceiling_ibias_mv_per_pct": (plain_high - plain) * 1e3 / 3,
+        })
 
     # monitor chain and its comparator, its triangle set to the settled
     # output where the loop would turn, or at the ceiling where it would not
@@ -118,8 +122,9 @@ def build(corner):
         "model_null_ripple_mv": at_null["ripple"] * 1e3 if at_null else 0.0,
         "model_ceiling_ripple_mv": at_ceiling["ripple"] * 1e3,
         "monitor_slope_v_per_v": at_null["slope"] if at_null else 0.0,
-        "model_bias_plain_mv": (at_ceiling["bias"] + plain["threshold"] - shift["threshold"]) * 1e3,
     })
+    if plain is not None:
+        found["model_bias_plain_mv"] = (at_ceiling["bias"] + plain - shift["threshold"]) * 1e3
 
     # noise, as trip-point noise within the band of the comparator's decision
     if held["decides"] == "monitor":

@@ -10,7 +10,7 @@ import numpy as np
 from . import measure, spice
 from .spice import SimulationError
 
-RATES = (0.02e3, 0.1e3, 0.5e3)  # V/s, triangles for the comparators' ramp law
+RATES = (0.05e3, 0.2e3, 0.8e3)  # V/s, triangles for the comparators' ramp law
 SETTLED = 450e-6                  # s, bias network and stage settled at every corner
 
 
@@ -211,48 +211,66 @@ def _subckt(text, name):
 
 
 # ---- ceiling -----------------------------------------------------------------
-def ceiling(corner, plain=False, current=250e-9):
+def ceiling(corner):
     """Ceiling level shift threshold and gain, and its comparator's trip
-    points at three ramp rates of the well. A plain IBIAS of the given
-    current, which does not track rppd, gives the threshold alone."""
-    tag = f"ceiling_plain_{current * 1e9:.1f}na" if plain else "ceiling"
+    points at three ramp rates of the well."""
     start = 300e-6
     # up and down at 2 mV/us from 0.3 to 0.62 V; the level shift's RC lag,
     # several mV at this rate, cancels between the two branches
     turn = start + 0.16e-3
     well = [(0, 0.3), (start, 0.3), (turn, 0.62), (turn + 0.16e-3, 0.3)]
-    text = spice.body("ceiling.sp", {"plain": int(plain), "current": current, "well": _pwl(well), "stop": well[-1][0],
-                                     "step": 1e-6, "raw": f"{tag}_sweep.raw"})
-    spice.run(corner, f"{tag}_sweep", spice.assemble(corner, "ceiling shift, coarse ramp", text))
-    raw = spice.read_raw(corner.folder / f"{tag}_sweep.raw")
-    threshold, gain = _shift_zero(raw, start, turn)
-    result = {"threshold": threshold, "gain": gain}
-    if plain:
-        return result
+    text = spice.body("ceiling.sp", {"plain": 0, "current": "0 0", "well": _pwl(well), "stop": well[-1][0],
+                                     "step": 1e-6, "raw": "ceiling_sweep.raw"})
+    spice.run(corner, "ceiling_sweep", spice.assemble(corner, "ceiling shift, coarse ramp", text))
+    raw = spice.read_raw(corner.folder / "ceiling_sweep.raw")
+    threshold, gain = _shift_zero(raw, start, turn, well[-1][0])
 
-    # triangles about the threshold at three rates
-    spans = (0.004, 0.006, 0.010)
+    # triangles about the threshold at three rates, each span wide enough for
+    # the trip's delay at its rate and a mismatch sample's offset
+    spans = (0.005, 0.008, 0.016)
     points, turns = _triangles(start, threshold, spans, RATES, start)
-    text = spice.body("ceiling.sp", {"plain": 0, "current": current, "well": _pwl(points), "stop": points[-1][0],
+    text = spice.body("ceiling.sp", {"plain": 0, "current": "0 0", "well": _pwl(points), "stop": points[-1][0],
                                      "step": 0.5e-6, "raw": "ceiling_trips.raw"})
     spice.run(corner, "ceiling_trips", spice.assemble(corner, "ceiling comparator, triangles", text))
     raw = spice.read_raw(corner.folder / "ceiling_trips.raw")
-    trips = _trips(raw["time"], raw["v(vnw)"] - raw["v(vdd)"], raw["v(above)"], raw["v(vdd)"], turns, +1)
-    result.update(trips)
+    result = _trips(raw["time"], raw["v(vnw)"] - raw["v(vdd)"], raw["v(above)"], raw["v(vdd)"], turns, +1)
     t_start, t_top, t_end, _ = turns[0]
     slow = (raw["time"] >= t_start) & (raw["time"] <= t_end)
-    result["threshold"], result["gain"] = _shift_zero({k: v[slow] for k, v in raw.items()}, t_start, t_top)
+    result["threshold"], result["gain"] = _shift_zero({k: v[slow] for k, v in raw.items()}, t_start, t_top, t_end)
     return result
 
 
-def _shift_zero(raw, start, turn):
+def ceiling_plain(corner, currents=(250e-9, 257.5e-9)):
+    """Level shift threshold with a plain IBIAS that does not track rppd, one
+    up-and-down ramp of the well at each current in turn."""
+    start, ramp, settle = 300e-6, 0.16e-3, 30e-6
+    well = [(0, 0.3), (start, 0.3)]
+    current = [(0, currents[0])]
+    windows = []
+    for index, value in enumerate(currents):
+        t = well[-1][0]
+        if index:
+            current += [(t, currents[index - 1]), (t + 1e-6, value)]
+            well.append((t + settle, 0.3))
+            t += settle
+        well += [(t + ramp, 0.62), (t + 2 * ramp, 0.3)]
+        windows.append((t, t + ramp, t + 2 * ramp))
+    current.append((well[-1][0], currents[-1]))
+    text = spice.body("ceiling.sp", {"plain": 1, "current": _pwl(current), "well": _pwl(well), "stop": well[-1][0],
+                                     "step": 1e-6, "raw": "ceiling_plain.raw"})
+    spice.run(corner, "ceiling_plain", spice.assemble(corner, "ceiling shift, plain IBIAS", text))
+    raw = spice.read_raw(corner.folder / "ceiling_plain.raw")
+    return [_shift_zero(raw, *window)[0] for window in windows]
+
+
+def _shift_zero(raw, start, turn, end):
     """Bias where the level shift's two outputs meet, averaged over a rising
     and a falling branch, and its gain."""
     time = raw["time"]
     bias = raw["v(vnw)"] - raw["v(vdd)"]
     difference = raw["v(ceil_p)"] - raw["v(ceil_n)"]
     rising = (time >= start) & (time <= turn)
-    falling = time > turn
+    falling = (time > turn) & (time <= end)
     up = measure.first_zero(bias[rising], difference[rising])
     order = np.argsort(bias[falling])
     down = measure.first_zero(bias[falling][order], difference[falling][order])
@@ -288,7 +306,7 @@ def _trips(time, signal, output, supply, turns, polarity):
 def comparator(corner):
     """Monitor comparator trip points at three ramp rates of its input."""
     start = 300e-6
-    spans = (0.004, 0.006, 0.010)
+    spans = (0.005, 0.008, 0.016)
     points, turns = _triangles(start, 0.0, spans, RATES, start)
     text = spice.body("comparator.sp", {"input": _pwl(points), "stop": points[-1][0],
                                         "step": 0.5e-6, "raw": "comparator.raw"})

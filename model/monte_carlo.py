@@ -181,7 +181,10 @@ def corner_budget(folders, corner, case_name, count, seed, sample_count):
     samples = [read_figures(pick(folders, corner, 70.0, 1, k) / "command.log")
                for k in range(1, sample_count + 1)]
     sigma = spreads(sampled_nominal, samples)
-    sigma["IBIAS tolerance"] = abs(base["ceiling_ibias_mv_per_pct"]) * IBIAS_SIGMA_PCT
+    plain_case = read_figures(pick(folders, corner, ref_temp, 0) / "command.log")
+    if "ceiling_ibias_mv_per_pct" not in plain_case:
+        raise BudgetError(f"{corner} at {ref_temp:g} C: no ceiling_ibias_mv_per_pct")
+    sigma["IBIAS tolerance"] = abs(plain_case["ceiling_ibias_mv_per_pct"]) * IBIAS_SIGMA_PCT
     sigma["noise"] = base["noise_bias_mv"]
 
     case = {
@@ -223,25 +226,60 @@ def corner_budget(folders, corner, case_name, count, seed, sample_count):
 # ---- report ------------------------------------------------------------------
 def report(budgets):
     lines = []
+    low, high = 100 * stats.norm.cdf(-3), 100 * stats.norm.cdf(3)
     for b in budgets:
         e = b["error"]
         lines += [
             f"== {b['corner']} {b['case']}: {b['count']} draws, seed {b['seed']}, "
             f"nominal held bias {b['nominal_mv']:.2f} mV, held by the ceiling in {100 * b['by_ceiling']:.1f} %",
             f"   bias error mean {np.mean(e):+.2f} mV, sigma {np.std(e):.2f} mV, 3-sigma {3 * np.std(e):.2f} mV, "
-            f"{100 * stats.norm.cdf(-3):.3f} to {100 * stats.norm.cdf(3):.3f} % "
-            f"{np.percentile(e, 100 * stats.norm.cdf(-3)):+.2f} to {np.percentile(e, 100 * stats.norm.cdf(3)):+.2f} mV",
+            f"{low:.3f} to {high:.3f} % {np.percentile(e, low):+.2f} to {np.percentile(e, high):+.2f} mV",
         ]
         if b["ratio"] is not None:
             lines.append(f"   leakage over its minimum: mean {np.mean(b['ratio']):.3f}, "
-                         f"{100 * stats.norm.cdf(3):.3f} % {np.percentile(b['ratio'], 100 * stats.norm.cdf(3)):.3f}, "
-                         f"largest {np.max(b['ratio']):.3f}")
-        lines += [
-            f"   {'source':38s} {'sigma mV':>9s} {'3-sigma mV':>11s} {'share %':>8s}",
-        ]
+                         f"{high:.3f} % {np.percentile(b['ratio'], high):.3f}, largest {np.max(b['ratio']):.3f}")
+        lines.append(f"   {'source':38s} {'sigma mV':>9s} {'3-sigma mV':>11s} {'share %':>8s}")
+        idle = []
         for name, s in sorted(b["sources"].items(), key=lambda item: -item[1]["share"]):
+            if s["three_sigma_mv"] == 0:
+                idle.append(name)
+                continue
             lines.append(f"   {name:38s} {s['sigma_mv']:9.3f} {s['three_sigma_mv']:11.3f} {100 * s['share']:8.1f}")
+        if idle:
+            lines.append("   no effect on the held bias here: " + ", ".join(idle))
     return "\n".join(lines) + "\n"
+
+
+def markdown(budgets):
+    """The budget of each case as a datasheet table: 3-sigma and share of each
+    source at each corner, then the totals over all draws."""
+    text = []
+    for case in ("natural", "junction"):
+        chosen = [b for b in budgets if b["case"] == case]
+        names = []
+        for b in chosen:
+            for name, s in sorted(b["sources"].items(), key=lambda item: -item[1]["share"]):
+                if s["three_sigma_mv"] > 0 and name not in names:
+                    names.append(name)
+        header = "| Source | " + " | ".join(f"{b['corner']} 3-sigma, share" for b in chosen) + " |"
+        rows = [header, "|---|" + "---|" * len(chosen)]
+        for name in names:
+            cells = []
+            for b in chosen:
+                s = b["sources"].get(name)
+                cells.append(f"{s['three_sigma_mv']:.2f} mV, {100 * s['share']:.1f} %"
+                             if s and s["three_sigma_mv"] > 0 else "none")
+            rows.append(f"| {name} | " + " | ".join(cells) + " |")
+        rows.append("| Held bias, nominal | " + " | ".join(f"{b['nominal_mv']:.2f} mV" for b in chosen) + " |")
+        rows.append("| Bias error, mean and 3-sigma of all draws | "
+                    + " | ".join(f"{np.mean(b['error']):+.2f} mV, {3 * np.std(b['error']):.2f} mV" for b in chosen) + " |")
+        high = 100 * stats.norm.cdf(3)
+        if chosen and chosen[0]["ratio"] is not None:
+            rows.append("| Settled leakage over its minimum, mean and 99.865 % point | "
+                        + " | ".join(f"{np.mean(b['ratio']):.3f}, {np.percentile(b['ratio'], high):.3f}"
+                                     for b in chosen) + " |")
+        text.append("\n".join(rows))
+    return "\n\n".join(text) + "\n"
 
 
 def main(argv=None):
@@ -263,6 +301,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     text = report(budgets)
     (out / "budget.txt").write_text(text)
+    (out / "budget.md").write_text(markdown(budgets))
     np.savez(out / "bias_error.npz", **{f"{b['corner']}_{b['case']}": b["error"] for b in budgets})
     print(text, end="")
     return 0

@@ -370,6 +370,19 @@ def test_shift_zero_averages_the_branches():
     difference = 2.5 * (bias - 0.45 - lag)
     raw = {"time": time, "v(vnw)": bias + vdd, "v(vdd)": np.full_like(time, vdd),
            "v(ceil_p)": 0.6 + difference / 2, "v(ceil_n)": 0.6 - difference / 2}
-    threshold, gain = blocks._shift_zero(raw, start, turn)
+    threshold, gain = blocks._shift_zero(raw, start, turn, 940e-6)
     assert threshold == pytest.approx(0.45, abs=1e-9)
     assert gain == pytest.approx(2.5, rel=1e-9)
+
+
+def test_shift_zero_reads_only_its_own_window():
+    # a second ramp after the window crosses 50 mV higher and must be ignored
+    start, turn, end, vdd = 300e-6, 620e-6, 940e-6, 1.2
+    time = line(0.0, 1580e-6, 15801)
+    bias = np.interp(time, [0.0, start, turn, end, 1260e-6, 1580e-6], [0.3, 0.3, 0.62, 0.3, 0.62, 0.3])
+    zero = np.where(time <= end, 0.45, 0.50)
+    difference = 2.5 * (bias - zero)
+    raw = {"time": time, "v(vnw)": bias + vdd, "v(vdd)": np.full_like(time, vdd),
+           "v(ceil_p)": 0.6 + difference / 2, "v(ceil_n)": 0.6 - difference / 2}
+    assert blocks._shift_zero(raw, start, turn, end)[0] == pytest.approx(0.45, abs=1e-9)
+    assert blocks._shift_zero(raw, end, 1260e-6, 1580e-6)[0] == pytest.approx(0.50, abs=1e-9)

@@ -12,7 +12,7 @@ ven       EN    0 pwl(0 0 10u {vdd})
 * IBIAS from the rppd reference, or a plain current that does not track it
 .param plain=@@plain@@
 xibias    VDD IBIAS VSS ibias_reference scale={1-plain}
-iplain    VDD IBIAS {plain*@@current@@}
+iplain    VDD IBIAS pwl(@@current@@)
 xbias     EN IBIAS vcm done ib_ota ib_monitor ib_ceiling ib_pump ib_driver ib_shift iup
 +         VDD VSS bias_network
 xl1 ib_ota     ib_ota     VSS VSS sg13_lv_nmos w=1u l=4u

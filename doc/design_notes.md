@@ -384,7 +384,7 @@ The detailed router left no violation. The slack is set almost wholly by the 200
 | Deck | What it gives |
 |---|---|
 | `ceiling.sp`, well ramped up and down at 2 mV/us | the level shift's zero and gain, with IBIAS from the rppd reference and with a plain 250 and 257.5 nA |
-| `ceiling.sp`, triangles of 4, 6 and 10 mV at 0.02, 0.1 and 0.5 mV/us | the ceiling comparator's trip points against ramp rate |
+| `ceiling.sp`, triangles of 4, 8 and 16 mV at 0.02, 0.1 and 0.5 mV/us | the ceiling comparator's trip points against ramp rate |
 | `comparator.sp`, the same triangles | the monitor comparator's trip points against ramp rate |
 | `monitor.sp`, well ramped up and down at 1 mV/us | the arrays' difference, the stage's input current and its output against bias, each the mean of the two branches |
 | `monitor.sp`, well held for 600 us | the stage's settled output at the bias where the loop would turn |
@@ -404,4 +404,5 @@ The failures met on the way are listed below.
 | The noise run at slow_cold took 3.7 minutes | Newton, gmin and source stepping failed in turn before ngspice's transient fallback | `optran 0 0 0 1u 500u 0` goes straight to a 500 us transient; 10 us left the stage 206 mV off its common mode |
 | The short loop run at slow_cold, plain case, never settled | a lift of the hold at 2 or 19 mV/us after DONE drove the monitor down with the sense arrays' displacement current, and the slow gear then climbed at 0.08 mV/us | the plain case runs from enable over 2.1 ms, as the loop bench does |
 | Junction case: a 20 us lift ended under the null at typ and fast_hot, but a 190 us lift of 230 mV overshot the null by 30 to 45 mV, and a 60 us lift of 170 mV drove the monitor down at slow_cold | the fast gear climbs by 0.3 to 0.45 mV/us during the lift, and a lift above a few mV/us trips the monitor | 190 mV over 140 us, stopping at 0.9 ms |
+| One slow_cold mismatch sample of `make monte-carlo` stopped the model bench: no rising edge on the 0.5 mV/us triangle | a span of 10 mV was less than the ceiling comparator's delay at that rate plus the sample's offset | spans of 4, 8 and 16 mV |
 | The loop's own cycle measures printed errors where the loop rests flat | no upward crossing in the hold window | the bench reads the waveform and takes the mean over whole periods itself; a flat loop's window mean stands for its bias |
