@@ -329,6 +329,10 @@ In the crossings run (2026-12-24, 00:13 UTC) the two loops hold 450.84 and 450.6
 
 Before the pull-down of section 7 the same fall peaked at 502.8 mV at typ and 509.9 mV at fast_hot. The highest bias after the fall is 13 mV above the bias at the fall at both corners, and it includes the ceiling's own limit cycle, whose peaks reach 463 and 471 mV without a fall (section 8). The driver bench's row, started from VDD + 480 mV, is met at 492.6 to 493.3 mV at the locked corners and 492.0 to 494.0 mV at the crossings.
 
+### 8.1.2 CPU time with the model
+
+The model bench adds six runs to the sign-off and three to the fault run of `ceiling_inputs_swapped`. In the clean-clone `.ci/run` of 2026-12-24, started at 07:57 UTC, with other simulations sharing the machine for its first 28 minutes, the plain-case runs took 7.3, 5.3 and 9.9 minutes at typ, slow_cold and fast_hot and the junction-case runs 4.7, 3.4 and 5.0 minutes, of which the block decks are 2 to 3 minutes each. The fault's three runs take about 4.8 minutes each, because the faulted loop rests flat at its floor. The whole run took 36.8 minutes of wall time and 150.2 minutes of user CPU, within the 160 that CI may use. The run before it (07:10 UTC), with the plain-IBIAS sweeps run separately at every corner and a Monte Carlo of four jobs beside it all through, took 163.7 minutes; the sweeps now run in one deck and only in the plain case, and the comparators' slowest triangle moved from 0.02 to 0.05 mV/us.
+
 ## 9 Supply sequencing
 
 `sequencing` ramps VDD with VDDIO at 0 (EN low, then high) and then VDDIO with VDD at 0, in 0.5 ms; it runs at every corner in sign-off, and `make sequencing` runs it alone. At typ (run of 2026-12-22) VNW fell 243 mV below VDD while VDDIO was off, because the zero-bias switch could not close and the driver conducted from VNW into VDDIO (design review D1). With both mended, VNW stays within 0.12 to 0.16 mV below VDD while VDDIO is off, and never rises above it (sign-off run of 2026-12-23, started at 23:12 UTC). With VDD at 0 and VDDIO up, VNW is at most 0.28 to 0.36 V, falling from VDD as the supply goes, so the driver stays off.
@@ -394,6 +398,10 @@ The detailed router left no violation. The slack is set almost wholly by the 200
 | `reference.sp` | the reference device's leakage against bias (DC) |
 
 The comparators' trip points are fitted to trip = static + sqrt(2 q r) + t0 r against the ramp rate r of their input. The loop cycles between the ceiling's or the monitor's up trip at the up slew plus the driver's overshoot, and its down trip at the down slew less the overshoot, and holds at whichever turns it down first. The noise is an estimate from `.noise`, because ngspice has no periodic noise analysis and its devices are silent in transient: the output noise is integrated from 1 Hz to a band of 1/(2 t_d), where t_d is the comparator's decision time at the loop's ramp rate, and referred to the well by the monitor's slope or the level shift's gain.
+
+In the clean-clone CI run of 2026-12-24, started at 07:57 UTC, the model's held bias agreed with the transistors' within 0.08, 0.05 and 0.06 mV at typ, slow_cold and fast_hot in the plain case, and within 0.04, 0.28 and 0.27 mV in the junction case (datasheet, section 1.2). Its ripple is smaller than the transistors', 3.8 against 6.0 mV at slow_cold in the plain case and 1.4 against 6.5 mV in the junction case, The model is not judged on ripple, and the cause of the difference at slow_cold was not looked into.
+
+The transistor figure costs a loop run in each case. In the plain case the bench runs the loop deck as the loop bench does, over 2.1 ms from enable with the last 0.4 ms as hold window, because a faster start drove the monitor down at slow_cold (below). In the junction case the hold is lifted by 190 mV over 140 us from 330 us, after DONE at every corner, and the run stops at 0.9 ms with the last 0.25 ms as hold window, where the loop bench's junction rows run for 1.6 ms. The short runs held 288.46, 301.00 and 281.33 mV at typ, slow_cold and fast_hot (`signoff sim ... model`, 2026-12-24, 06:45 UTC), where the loop bench's own runs hold 288.5, 300.9 and 281.3 mV (section 8.4), so the start leaves the figure unchanged within 0.1 mV. Both figures are means over whole ripple periods of the hold window, read by the bench from the run's waveform.
 
 The failures met on the way are listed below.
 
