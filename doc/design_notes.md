@@ -242,7 +242,7 @@ The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, too
 
 `make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, on the circuit of sections 2 to 7 with 2.1 ms runs (2026-12-24, started at 00:41 UTC, 22.5 minutes of wall time and 154 minutes of user CPU on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.006 to 1.049 (at most 1.5), the highest bias 430.7 to 491.9 mV (at most 500), settling 1.35 to 1.56 ms from EN (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. Every sample settles at least 0.04 ms before the hold window begins. The run of 2026-12-23 at 11:44 UTC, on the circuit before the mended driver and k = 55/32, with 5 ms runs and the settled leakage read with `abs`, had given 1.129 to 1.184, 433.5 to 487.2 mV and 1.39 to 1.62 ms.
 
-The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. Neither the loop's highest bias with mismatch nor a fast VDD fall from such a sample has been run at typ or fast_hot, and that stays open in `signoff/pending`.
+The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The model's Monte Carlo (datasheet, section 1.1, `make monte-carlo` started at 08:25 UTC on 2026-12-24) splits the spread: the level shift's zero spreads by 13.2, 13.2 and 13.1 mV sigma over 20 samples at typ, slow_cold and fast_hot at 70 C, and the ceiling comparator's offset by 0.6 to 0.8 mV, so the copies of IBIAS, the shift's sinks and its resistors carry it. The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. Neither the loop's highest bias with mismatch nor a fast VDD fall from such a sample has been run at typ or fast_hot, and that stays open in `signoff/pending`.
 
 The table below gives each run.
 
