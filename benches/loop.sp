@@ -96,8 +96,8 @@ iextra_m22 VNW xdut.xsense.mid22 0
 .csparam hold_start={stop-hold}
 
 * ---- start near the settled point ---------------------------------------------
-* The model's command bench compares its settled bias with a short run of this
-* deck. With preset > 0, a current into the 10 pF hold capacitor lifts VHOLD
+* The model's command bench runs this deck for its transistor figure, in the
+* junction case as a short run. With preset > 0, a current into the 10 pF hold capacitor lifts VHOLD
 * by preset volts over preset_time from 330 us, after DONE at every corner, so
 * the loop skips most of its climb. A lift at many times the pump's fast gear
 * drives displacement current through the sense arrays, and the monitor turns
