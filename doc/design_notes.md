@@ -331,7 +331,7 @@ Before the pull-down of section 7 the same fall peaked at 502.8 mV at typ and 50
 
 ### 8.1.2 CPU time with the model
 
-The model bench adds six runs to the sign-off and three to the fault run of `ceiling_inputs_swapped`. In the clean-clone `.ci/run` of 2026-12-24, started at 07:57 UTC, with other simulations sharing the machine for its first 28 minutes, the plain-case runs took 7.3, 5.3 and 9.9 minutes at typ, slow_cold and fast_hot and the junction-case runs 4.7, 3.4 and 5.0 minutes, of which the block decks are 2 to 3 minutes each. The fault's three runs take about 4.8 minutes each, because the faulted loop rests flat at its floor. The whole run took 36.8 minutes of wall time and 150.2 minutes of user CPU, within the 160 that CI may use. The run before it (07:10 UTC), with the plain-IBIAS sweeps run separately at every corner and a Monte Carlo of four jobs beside it all through, took 163.7 minutes; the sweeps now run in one deck and only in the plain case, and the comparators' slowest triangle moved from 0.02 to 0.05 mV/us. The next clean-clone run, started at 09:03 UTC on the same code with a Monte Carlo and `signoff run --release` beside it all through, took 35.0 minutes of wall time and 160.4 minutes of user CPU, just over the budget, so the margin is not shown and stays open in `signoff/pending`.
+The model bench adds six runs to the sign-off and three to the fault run of `ceiling_inputs_swapped`. In the clean-clone `.ci/run` of 2026-12-24, started at 07:57 UTC, with other simulations sharing the machine for its first 28 minutes, the plain-case runs took 7.3, 5.3 and 9.9 minutes at typ, slow_cold and fast_hot and the junction-case runs 4.7, 3.4 and 5.0 minutes, of which the block decks are 2 to 3 minutes each. The fault's three runs take about 4.8 minutes each, because the faulted loop rests flat at its floor. The whole run took 36.8 minutes of wall time and 150.2 minutes of user CPU, within the 160 that CI may use. The run before it (07:10 UTC), with the plain-IBIAS sweeps run separately at every corner and a Monte Carlo of four jobs beside it all through, took 163.7 minutes; the sweeps now run in one deck and only in the plain case, and the comparators' slowest triangle moved from 0.02 to 0.05 mV/us. The next clean-clone run, started at 09:03 UTC on the same code with a Monte Carlo and `signoff run --release` beside it all through, took 35.0 minutes of wall time and 160.4 minutes of user CPU, just over the budget. The clean-clone run of the next commit, started at 09:38 UTC with nothing else running, took 31.5 minutes of wall time and 150.7 minutes of user CPU, within the budget on this machine.
 
 ## 9 Supply sequencing
 
