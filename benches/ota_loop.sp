@@ -131,11 +131,23 @@ meas ac crossing_dm when gain_dm=0
 meas ac crossing_cm when gain_cm=0
 meas ac phase_dm_at_crossing find phase_dm when gain_dm=0
 meas ac phase_cm_at_crossing find phase_cm when gain_cm=0
+* The common-mode loop starts at -180 deg: with CMGATE held, the outputs'
+* common mode reaches the inputs through the feedback resistors and moves
+* the tail node, and the tail's output conductance turns that into first-
+* stage current of the sign that moves the outputs further, a positive inner
+* loop of gain above 1 (with an ideal tail source the loop starts at 0 deg
+* and +93 dB at typ). The opened loop so has one right-half-plane pole, and
+* the closed loop is stable because the Nyquist curve goes once
+* anticlockwise round -1. The margin at the unity crossing is read as
+* usual; the loop gain at 1 Hz is then also the margin for a loss of
+* common-mode gain, printed here as cm_low_gain_margin_db.
+meas ac phase_cm_dc find phase_cm at=1
 let pm_dm_deg = 180+phase_dm_at_crossing
 let pm_cm_deg = 180+phase_cm_at_crossing
 let ugf_dm_khz = crossing_dm/1e3
 let ugf_cm_khz = crossing_cm/1e3
-print pm_dm_deg pm_cm_deg ugf_dm_khz ugf_cm_khz
+let cm_low_gain_margin_db = dc_gain_cm_db
+print pm_dm_deg pm_cm_deg ugf_dm_khz ugf_cm_khz phase_cm_dc cm_low_gain_margin_db
 
 * ---- start-up, gain and saturation ------------------------------------------
 * Start with every node at zero and the supplies on, then +50 nA, -50 nA,

@@ -183,6 +183,8 @@ The OTA's differential and common-mode loop gains:
 
 ![OTA loop gains](ota_loop_gains.png)
 
+The common-mode loop gain starts at -180 deg. With the common-mode amplifier's gate held, the outputs' common mode moves the input pair's tail node through the feedback resistors, and the tail's output conductance closes an inner positive loop, so the opened loop has one right-half-plane pole. The closed loop is stable: the Nyquist curve goes once anticlockwise round -1, and the margin at the unity crossing is read as usual. The loop's gain at 1 Hz, 40.6 dB at typ, 35.7 dB at slow_cold and 44.6 dB at fast_hot (`signoff sim signoff/azowellbias.toml ota_loop`, 2026-12-24, extracted OTA), is its margin for a loss of common-mode gain (design notes, section 6.1).
+
 The model's bias error over 100,000 draws a corner:
 
 ![Model bias error](model_bias_error.png)
@@ -199,6 +201,5 @@ The items below stay open in `signoff/pending`, which CI prints.
 |---|---|
 | Ceiling spread with mismatch | The ceiling's level shift spreads by about 13 mV sigma with mismatch (section 1.1), and from a held bias of VDD + 492 mV, which one slow_cold sample of the whole loop reached, a 120 mV VDD fall in 10 us lifts the bias to 504.8 mV at typ and 505.3 mV at fast_hot, over the 500 mV limit. The project's row `driver_vdd_fast_step` starts the fall from 480 mV and is met. |
 | CPU time of a loop run | Four of the eight loop runs of the sign-off take more than the plan's 6 CPU minutes each (design notes, section 8.1). |
-| Common-mode loop gain of the OTA | The common-mode loop gain that `ota_loop` computes starts at -180 deg at DC, while the stage's common mode settles within 7 mV of VCM, so a sign in that bench's common-mode injection may be wrong and its margin may be misread. It has not been checked further. |
 
 A ceiling from the IP's own reference through a resistor ratio would remove the requirement of section 2.3 (design review E4). It is not built, and the requirement stands in its place.

@@ -120,6 +120,15 @@ The extracted figures of `ota_loop`, with the overload clamp in place, are below
 | Common-mode phase margin | 54.1 deg | 50.2 deg | 59.6 deg |
 | Differential unity-gain frequency | 519 kHz | 557 kHz | 461 kHz |
 | Transimpedance, both sides | 3.85 Mohm | 5.29 Mohm | 2.20 Mohm |
+| Common-mode loop gain at 1 Hz, where its phase is -180 deg | 40.6 dB | 35.7 dB | 44.6 dB |
+
+The common-mode loop gain starts at -180 deg at DC, while the differential one starts at 0 deg. This was first read as a possible sign slip in the bench's common-mode injection, and was checked as follows (2026-12-24, the bench deck of `signoff sim signoff/azowellbias.toml ota_loop` edited in a scratch folder, not committed):
+
+- The injection is right. With CMGATE driven by a DC source and SENSE left to the stage, a sweep of CMGATE from 0.58 to 0.63 V at typ gives the outputs at VDD below about 0.605 V and at VSS above about 0.606 V, so the open loop inverts, as the circuit says it should. Between the two, a sweep in 0.1 mV steps from 0.605 V finds a third branch, through the working point, on which SENSE rises by 107 mV per mV of CMGATE. The opened loop is bistable, and the working point lies on its middle branch.
+- The cause is an inner positive loop. With CMGATE held, the outputs' common mode reaches the inputs through the feedback resistors and moves the tail node, and the tail's output conductance turns that into first-stage current of the sign that moves the outputs further. With the tail device replaced by an ideal 200 nA source (schematic, typ), the loop gain at 1 Hz is +93 dB at 0 deg, the usual shape.
+- The closed loop is stable. The middle branch of the opened loop means one right-half-plane pole, and the Nyquist curve of the computed loop gain (1 Hz to 100 MHz and its mirror) goes once anticlockwise round -1 at each of typ, slow_cold and fast_hot, so the closed loop has none. The stage's start-up settles its common mode within 7 mV of VCM at every corner (`startup`), which agrees.
+
+So the margin at the unity crossing is read as usual, and the reading of `ota_margin_common_mode` stands. What the inner loop adds is a lower gain margin: the common-mode amplifier must keep its loop gain above 1 against the inner loop, and it does so by the gain at 1 Hz in the table, which `ota_loop` now prints as `cm_low_gain_margin_db` together with the phase at 1 Hz (`phase_cm_dc`; runs of 2026-12-24 at each corner, extracted OTA). A cascoded tail would remove the inner loop; it was not built, because every figure of the stage is met with the margin above.
 
 Magic's extraction adds about 2.7 fF of rhigh body capacitance at each segment node, and the kit's rhigh model adds its own as well. Leaving Magic's part out moved the common-mode margin by only 0.6 deg, so the double count is left in.
 
