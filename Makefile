@@ -8,7 +8,7 @@ KLAYOUT_RUN ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -b -r)
 JOBS        ?= 8
 export TMPDIR := /tmp
 
-.PHONY: all logic logic-sim logic-flow layout layout-image loop characterise sequencing mismatch-slow-cold crossings vdd-fall monte-carlo plots test signoff check clean
+.PHONY: all logic logic-sim logic-flow layout layout-image loop characterise sequencing mismatch-slow-cold mismatch-fast-hot ceiling-spread crossings vdd-fall monte-carlo plots test signoff check clean
 
 # Every parameter that a row sets is given, so that only the plain loop runs
 # and not the other cases of its rows.
@@ -96,6 +96,20 @@ MISMATCH_RUNS := slow_cold_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_0.0 $(f
 mismatch-slow-cold: logic layout
 	signoff sim -j $(JOBS) --out build/mismatch $(CONFIG) loop --corner slow_cold --samples 20 $(PLAIN) --at temp=0
 	$(call figures,build/mismatch,$(MISMATCH_RUNS),leak_ratio bias_max_mv settle_ms up_at_done iup_done_na)
+
+# Where the ceiling level shift trips, 20 fixed-seed samples at each locked
+# corner, with the bias network's IB_CEIL (copy=0) and with an exact half of
+# IBIAS (copy=1); signoff sim prints each figure's range and sigma.
+ceiling-spread:
+	signoff sim -j $(JOBS) --out build/ceiling-spread signoff/spread/azowellbias-spread.toml ceiling_spread --corner typ,slow_cold,fast_hot --samples 20 --at copy=0,1
+
+# The same at fast_hot and 70 C, where the ceiling is highest. The quiescent
+# rows hold at typ only and miss at fast_hot, so signoff sim's exit status is
+# printed and not used; a missing run or figure still fails the target.
+MISMATCH_HOT_RUNS := fast_hot_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_70.0 $(foreach n,1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20,fast_hot_ibias_scale_1.0_junction_0.0_stop_0.0021_temp_70.0_sample_$(n))
+mismatch-fast-hot: logic layout
+	-signoff sim -j $(JOBS) --out build/mismatch-hot $(CONFIG) loop --corner fast_hot --samples 20 $(PLAIN) --at temp=70
+	$(call figures,build/mismatch-hot,$(MISMATCH_HOT_RUNS),leak_ratio bias_max_mv settle_ms up_at_done iup_done_na)
 
 # The blocks' short benches at the corner crossings, the loop at typ at 0 and
 # 70 C, and the loop at slow_cold beside ss_passives_bcs, which hold the same

@@ -84,6 +84,8 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `make monte-carlo` | runs the model bench's block simulations at 0, 27 and 70 C and 20 fixed-seed mismatch samples of the junction case at each corner, then 100,000 draws a corner of the bias error and the settled leakage, and writes the error budget to `build/monte-carlo/budget.txt` (datasheet, section 1.1) |
 | `make plots` | renews the datasheet's figures in `doc/` from fresh loop and `ota_loop` runs and the runs of `make monte-carlo` |
 | `make mismatch-slow-cold` | runs 20 fixed-seed mismatch samples of the whole loop at slow_cold and prints each sample's leakage ratio, highest bias, settling and decision at DONE (22.5 minutes on 8 cores in the run of 2026-12-24 at 00:41 UTC; results in the design notes, section 8.2) |
+| `make mismatch-fast-hot` | the same at fast_hot and 70 C, where the ceiling is highest (design notes, section 8.2.1) |
+| `make ceiling-spread` | runs 20 fixed-seed mismatch samples of the ceiling level shift's trip point at each locked corner, with the bias network's copy of IBIAS and with an exact half of IBIAS (design notes, section 8.2.1) |
 
 ## 5 Layout of the repository
 
@@ -93,7 +95,7 @@ The project needs the `signoff` command, ngspice 45 with the kit's OSDI models, 
 | `benches/` | ngspice testbenches, the well load and the IBIAS reference |
 | `rtl/`, `tb/`, `flow/` | the control logic, its Icarus testbenches and their runner, its Yosys script, the netlist writer, and the OpenROAD flow's settings, constraints and script |
 | `layout/` | the OTA's layout script, the script that draws its picture, and the picture |
-| `signoff/` | the locked limits, the configuration, the pending list, and in `signoff/crossings/` the corner crossings for `make crossings` |
+| `signoff/` | the locked limits, the configuration, the pending list, in `signoff/crossings/` the corner crossings for `make crossings`, and in `signoff/spread/` the ceiling's mismatch bench for `make ceiling-spread` |
 | `model/` | the error and noise model: its command bench, block decks, measurements, equations and Monte Carlo |
 | `doc/` | the datasheet with its figures and the scripts that write its table and figures, the design notes and the design review table |
 | `tests/` | pytest tests of the netlist writer, the logic bench's runner, the flow script and the model's measurement, equation and Monte Carlo code, with their cases, and the planted faults' patches in `tests/cases/` |
