@@ -21,10 +21,6 @@ xr10 r9   r10 VSS rppd w=0.5u l=358u
 xr11 r10  sense VSS rppd w=0.5u l=358u
 vsense sense VSS 0
 fcopy VDD IBIAS vsense 1
-* the reference's output and its wire to the pin; without it the pin is a node
-* of device capacitance alone, and the model's monitor deck at ss and 70 C
-* stopped on it with "timestep too small" during the bias network's start
-cpin  IBIAS VSS 100f
 .ends ibias_reference
 
 * The block benches take the bias network's copies straight from the same

@@ -9,84 +9,36 @@ xenp  enb  EN   VDD  VDD sg13_lv_pmos w=0.5u l=0.13u
 xenn  enb  EN   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- reference fold ---------------------------------------------------------
-* IBIAS (250 nA) lands on sixteen 15.6 nA units; eight copy units take 125 nA
-* into ten 12.5 nA PMOS units, so IB_CEIL is exactly half of IBIAS by unit
-* count. The ceiling is IB_CEIL times rppd, so every mirror on its path sets
-* the ceiling's spread: with four 2/4 um NMOS units against two, and one
-* m = 10 instance of 2/4 um PMOS at each end, IB_CEIL spread by 3.2 % sigma,
-* 16 mV of ceiling. NMOS units of 2/16 um, sixteen against eight, and both
-* PMOS ends of the ceiling's path drawn as ten repeated units, bring that to
-* about 4.4 mV (design notes, section 8.2.1). Longer PMOS units would give
-* 3.4 mV, but stopped the model's monitor deck at the comparator's decision.
-xn0c   IBIAS IBIAS ref  VSS sg13_lv_nmos w=2u l=1u      $ cascode diode, sets the copy's VDS
-xn0_1  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_2  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_3  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_4  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_5  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_6  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_7  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_8  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_9  ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_10 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_11 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_12 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_13 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_14 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_15 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn0_16 ref   ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1c   nf    IBIAS n1   VSS sg13_lv_nmos w=1u l=1u      $ half of xn0c for the half current
-xn1_1  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_2  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_3  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_4  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_5  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_6  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_7  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
-xn1_8  n1    ref   VSS  VSS sg13_lv_nmos w=2u l=16u
+* IBIAS (250 nA) lands on four 62.5 nA units; two copy units take 125 nA into
+* ten 12.5 nA PMOS units, so IB_CEIL is exactly half of IBIAS by unit count.
+xn0c  IBIAS IBIAS ref  VSS sg13_lv_nmos w=2u l=1u      $ cascode diode, sets the copy's VDS
+xn0   ref   ref   VSS  VSS sg13_lv_nmos w=2u l=4u m=4
+xn1c  nf    IBIAS n1   VSS sg13_lv_nmos w=1u l=1u      $ half of xn0c for the half current
+xn1   n1    ref   VSS  VSS sg13_lv_nmos w=2u l=4u m=2
 xnsw  pg    EN    nf   VSS sg13_lv_nmos w=2u l=0.13u   $ fold switch, off while EN is low
-xp0_1  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_2  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_3  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_4  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_5  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_6  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_7  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_8  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_9  pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xp0_10 pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
+xp0   pg    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10
 xpoff pg    EN    VDD  VDD sg13_lv_pmos w=0.5u l=0.13u  $ pulls the mirror rail off
 
 * PMOS cascode gate, two stacked diodes below VDD, so each output keeps about
 * the diode's own VSD across it
-xn2   ncb   ref   VSS  VSS sg13_lv_nmos w=2u l=16u       $ one unit, 15.6 nA
+xn2   ncb   ref   VSS  VSS sg13_lv_nmos w=0.5u l=4u      $ about 16 nA
 xpcb1 pcm   pcm   VDD  VDD sg13_lv_pmos w=1u l=4u
 xpcb2 pcb   pcb   pcm  VDD sg13_lv_pmos w=1u l=4u
 xncb  pcb   EN    ncb  VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---- outputs ----------------------------------------------------------------
 * Units are 2/4 um at 12.5 nA, each output cascoded by a 4/0.5 um device.
-xo1   o1    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8     $ 100 nA
+xo1   o1    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8      $ 100 nA
 xc1   IB_OTA      pcb o1  VDD sg13_lv_pmos w=4u l=0.5u
-xo2   o2    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4     $ 50 nA
+xo2   o2    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4      $ 50 nA
 xc2   IB_MON      pcb o2  VDD sg13_lv_pmos w=4u l=0.5u
-xo3   o3    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4     $ 50 nA
+xo3   o3    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=4      $ 50 nA
 xc3   IB_CEILCMP  pcb o3  VDD sg13_lv_pmos w=4u l=0.5u
-xo4   o4    pg    VDD  VDD sg13_lv_pmos w=1.6u l=4u m=2   $ 20 nA by width
+xo4   o4    pg    VDD  VDD sg13_lv_pmos w=1.6u l=4u m=2    $ 20 nA by width
 xc4   IB_PUMP     pcb o4  VDD sg13_lv_pmos w=4u l=0.5u
-xo5   o5    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8     $ 100 nA
+xo5   o5    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=8      $ 100 nA
 xc5   IB_DRV      pcb o5  VDD sg13_lv_pmos w=4u l=0.5u
-* 125 nA, half of IBIAS, ten repeated units as in the diode
-xo6_1  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_2  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_3  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_4  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_5  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_6  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_7  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_8  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_9  o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
-xo6_10 o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u
+xo6   o6    pg    VDD  VDD sg13_lv_pmos w=2u l=4u m=10     $ 125 nA, half of IBIAS
 xc6   IB_CEIL     pcb o6  VDD sg13_lv_pmos w=4u l=0.5u
 * Up-bias, six units in series for about 2 nA. A narrow copy does not track
 * the unit in weak inversion.
