@@ -42,7 +42,7 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 The datasheet (`doc/datasheet.md`) opens with the error budget from the model, and gives the ports, the operating conditions with IBIAS's tracking of the rppd sheet resistance, and every row of the specification and of the project at every corner with its margin, written by `doc/results.py` from the sign-off's values. The table below gives the main figures. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics, the logic from its standard-cell netlist.
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at 07:57 UTC, whose `make check` ran every row: 36.8 minutes of wall time on 8 cores and 150.2 minutes of user CPU (`/usr/bin/time`), with other simulations sharing the machine for its first 28 minutes. It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 48 spec items passed and its three planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 185 pytest tests passed. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C.
+The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at 07:57 UTC, whose `make check` ran every row: 36.8 minutes of wall time on 8 cores and 150.2 minutes of user CPU (`/usr/bin/time`), with other simulations sharing the machine for its first 28 minutes. It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 48 spec items passed and its three planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 185 pytest tests passed. The last clean-clone run, of commit e3c8f47 on 2026-12-24 at 15:05 UTC, on the same circuit, was green as well, in 31.3 minutes of wall time and 152.0 minutes of user CPU. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C.
 
 The table below gives the main rows.
 

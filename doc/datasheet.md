@@ -87,7 +87,7 @@ The IP is verified over the conditions below. Each supply step is a row of the s
 | VDDIO rise | 100 mV in 50 us at the ceiling | 0.12 mV at most of excursion (at most 20 mV) | 2026-12-24, started at 07:57 UTC |
 | Supply order | either supply first, EN low or high | VNW at most 0.16 mV below VDD with VDDIO at 0 | 2026-12-24, started at 07:57 UTC |
 
-The fast fall starts from 484 mV, the highest bias that the whole loop reached over 20 fixed-seed mismatch samples at slow_cold and 20 at fast_hot (483.8 mV at fast_hot; `make mismatch-slow-cold` and `make mismatch-fast-hot`, 2026-12-24, started at 12:36 UTC). The loop's highest bias spreads by 4.9 and 4.7 mV sigma there, and from 487 mV, just above the three-sigma top at fast_hot (486.4 mV), the same fall peaks at 499.6, 499.8 and 500.3 mV at slow_cold, typ and fast_hot (`signoff sim signoff/azowellbias.toml driver --at fast_start=0.487`, 2026-12-24), 0.3 mV over the limit at fast_hot. This stays open in `signoff/pending` (section 6).
+The fast fall starts from 480 mV, above the highest bias that the loop reaches at the nominal ceiling (471 mV at fast_hot). A mismatch sample whose ceiling lies 20 mV higher (section 1.1) is not covered: from a held bias of VDD + 492 mV the same fall lifted the bias to 504.8 mV at typ and 505.3 mV at fast_hot (`signoff sim ... driver --at fast_start=0.492`, 2026-12-24). This stays open in `signoff/pending`.
 
 ### 2.3 IBIAS and the ceiling
 
@@ -199,7 +199,7 @@ The items below stay open in `signoff/pending`, which CI prints.
 
 | Item | State |
 |---|---|
-| Ceiling spread with mismatch | The loop's highest bias spreads by 4.7 mV sigma at fast_hot with mismatch, and a 120 mV VDD fall in 10 us from its three-sigma top (487 mV) peaks at 500.3 mV at fast_hot, 0.3 mV over the 500 mV limit; from the top of 40 samples (484 mV), where the project's row `driver_vdd_fast_step` starts, the fall is met (section 2.2). The bias network's IBIAS fold, which spread the ceiling by 16 mV sigma, now spreads it by 3.4 to 3.6 mV (design notes, section 8.2.1). |
+| Ceiling spread with mismatch | The ceiling's level shift spreads by about 13 mV sigma with mismatch (section 1.1), and from a held bias of VDD + 492 mV, which one slow_cold sample of the whole loop reached, a 120 mV VDD fall in 10 us lifts the bias to 504.8 mV at typ and 505.3 mV at fast_hot, over the 500 mV limit. The project's row `driver_vdd_fast_step` starts the fall from 480 mV and is met. Most of the ceiling's spread comes from the bias network's IBIAS fold: with longer fold units the ceiling spread by 3.4 mV sigma in place of 16.0 mV, and the fall from the loop's highest mismatch sample was met, but the model bench's monitor deck then stopped at the IBIAS pin, so that network was not kept (design notes, section 8.2.1). |
 | CPU time of a loop run | Four of the eight loop runs of the sign-off take more than the plan's 6 CPU minutes each (design notes, section 8.1). |
 
 A ceiling from the IP's own reference through a resistor ratio would remove the requirement of section 2.3 (design review E4). It is not built, and the requirement stands in its place.

@@ -71,7 +71,7 @@ The table below lists the failures met in this redesign.
 
 ## 4 Bias network
 
-The IBIAS fold first ran 25 % high (157 nA where 125 nA was due). The IBIAS diode sits at only 0.18 V in this kit, and the copy device had 0.77 V across it, so drain-induced barrier lowering raised its current even at L = 4 um. The PMOS outputs had only 60 mV across them under a single-diode cascode bias. The fold is now a cascoded mirror whose cascode diode sets the copy's VDS, and the PMOS cascode gate comes from two stacked diodes. IB_CEIL is then within 1 % of half of IBIAS at typ and slow_cold. The fold's units were later lengthened from 2/4 um to 2/16 um and the ceiling's mirror ends drawn as repeated units, because they set the ceiling's spread with mismatch (section 8.2.1).
+The IBIAS fold first ran 25 % high (157 nA where 125 nA was due). The IBIAS diode sits at only 0.18 V in this kit, and the copy device had 0.77 V across it, so drain-induced barrier lowering raised its current even at L = 4 um. The PMOS outputs had only 60 mV across them under a single-diode cascode bias. The fold is now a cascoded mirror whose cascode diode sets the copy's VDS, and the PMOS cascode gate comes from two stacked diodes. IB_CEIL is then within 1 % of half of IBIAS at typ and slow_cold. The fold's units set the ceiling's spread with mismatch; longer units, tried and not kept, are in section 8.2.1.
 
 ## 5 Comparator
 
@@ -164,7 +164,7 @@ The pump takes UP and DOWN from the logic already gated by its run state; both l
 | Larger pairs in the integrator and the pull-down made the fast fall's excursion 21 mV and moved the hold point by 2.6 mV | slower nodes in both | only the pull-down pair and its mirrors enlarged |
 | Holding the integrator still while the sink acted bounded the fight but could lock in uA of excess after release | the integrator kept its wound-up state | dropped for the wind-down copy |
 
-The figures of the driver rows are in the README. The driver bench starts its 120 mV fall in 10 us from VHOLD = VDD + 484 mV, the highest bias that the loop reached over 40 mismatch samples (section 8.2.1; 480 mV, above the nominal peaks of 471 mV, until then), and `make vdd-fall` runs the same fall in the whole loop (section 8.6). Over 20 fixed-seed samples at typ (runs outside CI, 2026-12-23) the fall peaked at 496.6 mV at most, where the driver before these changes reached about 531 mV, and the standing sink current at the hold was at most 160 nA.
+The figures of the driver rows are in the README. The driver bench starts its 120 mV fall in 10 us from VHOLD = VDD + 480 mV, above the highest bias that the loop holds at the locked corners (471 mV), and `make vdd-fall` runs the same fall in the whole loop (section 8.6). Over 20 fixed-seed samples at typ (runs outside CI, 2026-12-23) the fall peaked at 496.6 mV at most, where the driver before these changes reached about 531 mV, and the standing sink current at the hold was at most 160 nA.
 
 `driver_release` runs the driver alone at 70 C with the junction case's load drawn from VNW (170 units, drain share to VSS and source share to VDD), EN at 100 us and release 150 us later, and no pump current after release. Over 20 samples at fast_hot the lowest bias after release was 2.9 to 13.5 mV.
 
@@ -251,7 +251,7 @@ The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, too
 
 `make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, on the circuit of sections 2 to 7 with 2.1 ms runs (2026-12-24, started at 00:41 UTC, 22.5 minutes of wall time and 154 minutes of user CPU on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.006 to 1.049 (at most 1.5), the highest bias 430.7 to 491.9 mV (at most 500), settling 1.35 to 1.56 ms from EN (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. Every sample settles at least 0.04 ms before the hold window begins. The run of 2026-12-23 at 11:44 UTC, on the circuit before the mended driver and k = 55/32, with 5 ms runs and the settled leakage read with `abs`, had given 1.129 to 1.184, 433.5 to 487.2 mV and 1.39 to 1.62 ms.
 
-The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The model's Monte Carlo (datasheet, section 1.1, `make monte-carlo` started at 08:25 UTC on 2026-12-24) splits the spread: the level shift's zero spreads by 13.2, 13.2 and 13.1 mV sigma over 20 samples at typ, slow_cold and fast_hot at 70 C, and the ceiling comparator's offset by 0.6 to 0.8 mV, so the copies of IBIAS, the shift's sinks and its resistors carry it. The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. Neither the loop's highest bias with mismatch nor a fast VDD fall from such a sample had then been run at typ or fast_hot; section 8.2.1 gives what was done next.
+The highest bias spreads by 16.4 mV sigma over the 20 samples, from mismatch in the ceiling's path (its comparator, the IBIAS mirrors and the ceiling resistors; the spread was not split further). The model's Monte Carlo (datasheet, section 1.1, `make monte-carlo` started at 08:25 UTC on 2026-12-24) splits the spread: the level shift's zero spreads by 13.2, 13.2 and 13.1 mV sigma over 20 samples at typ, slow_cold and fast_hot at 70 C, and the ceiling comparator's offset by 0.6 to 0.8 mV, so the copies of IBIAS, the shift's sinks and its resistors carry it. The top sample holds within 9 mV of the 500 mV limit at slow_cold, where a 120 mV VDD fall would leave the supply range. The loop's highest bias with mismatch has not been run at typ or fast_hot on the built circuit, and the fall from the top sample stays open in `signoff/pending`; section 8.2.1 gives the attempts since.
 
 The table below gives each run.
 
@@ -281,25 +281,24 @@ The table below gives each run.
 
 ### 8.2.1 Ceiling spread and the IBIAS fold
 
-The spread of the ceiling was then split with `benches/ceiling_spread.sp`, which ramps the well slowly past the ceiling and prints the bias where the level shift's two outputs meet, and IB_CEIL over IBIAS. With `copy=1` the shift takes an exact half of IBIAS, so what remains is the shift's own spread. The first runs were made with the same deck in a scratch copy of the project, with the bias network edited as in each row; each row is 20 fixed-seed samples at typ unless it says otherwise (2026-12-24, between 12:00 and 12:35 UTC).
+The spread of the ceiling was then split with `benches/ceiling_spread.sp` (`make ceiling-spread`), which ramps the well slowly past the ceiling and prints the bias where the level shift's two outputs meet, and IB_CEIL over IBIAS. With `copy=1` the shift takes an exact half of IBIAS, so what remains is the shift's own spread. The first runs were made with the same deck in a scratch copy of the project, with the bias network edited as in each row; each row is 20 fixed-seed samples at typ unless it says otherwise (2026-12-24, between 12:00 and 12:35 UTC).
 
 | Bias network | Ceiling sigma | IB_CEIL / IBIAS sigma |
 |---|---|---|
-| as before: fold NMOS four 2/4 um units against two, PMOS diode and IB_CEIL one m = 10 instance of 2/4 um each | 16.0 mV (slow_cold 17.3, fast_hot 14.2) | 3.2 % |
+| as built: fold NMOS four 2/4 um units against two, PMOS diode and IB_CEIL one m = 10 instance of 2/4 um each | 16.0 mV (slow_cold 17.3, fast_hot 14.2) | 3.2 % |
 | exact half of IBIAS (`copy=1`), the level shift's own sinks and resistors | 3.8 mV | none |
 | fold NMOS units 2/16 um, four against two | 9.3 mV | 1.6 % |
 | fold NMOS units 2/16 um, sixteen against eight | 8.0 mV | 1.2 % |
 | the same, and every PMOS unit 2/16 um, still m = 10 instances | 5.8 mV (slow_cold 6.1, fast_hot 5.6) | 0.9 % |
-| as before, but the four mirror ends drawn as repeated units | 20.2 mV | 4.0 % |
-| built: fold NMOS 2/16 um, sixteen against eight repeated units, every PMOS unit 2/16 um, the diode and IB_CEIL as ten repeated units each | 3.4 mV (slow_cold 3.5, fast_hot 3.6) | 0.74 % (slow_cold 0.81, fast_hot 0.75) |
+| as built, but the four mirror ends drawn as repeated units | 20.2 mV | 4.0 % |
+| A: fold NMOS 2/16 um, sixteen against eight repeated units, every PMOS unit 2/16 um, the diode and IB_CEIL as ten repeated units each | 3.4 mV (slow_cold 3.5, fast_hot 3.6) | 0.74 % (slow_cold 0.81, fast_hot 0.75) |
+| B: as A, but every PMOS unit 2/4 um as built | 4.4 mV (slow_cold 4.7) | 1.1 % |
 
-So the fold's NMOS pair, 32 um2 against 16 um2 of lv NMOS at 62.5 nA a unit, carried most of the spread: the ceiling is IB_CEIL times 20 rppd units, so 1 % of IB_CEIL is 4.6 mV of ceiling. Repeated units at the old sizes did not help; four times the length and four times the count in the fold, and four times the length in the PMOS units, did. Between the last two rows the sizes are the same and only the drawing of the two PMOS ends as repeated units differs. The kit draws the width and length offsets once for an instance whatever its m, so the m = 10 instances overstate the spread there, and the repeated units are what the layout will hold. `make ceiling-spread` (2026-12-24, 13:31 UTC, 4.3 minutes of wall time with `JOBS=4`) ran the committed bench on the built circuit at the three locked corners: the ceiling spreads by 3.35, 3.50 and 3.63 mV sigma at typ, slow_cold and fast_hot with the bias network's copy, and by 4.34, 4.43 and 4.18 mV with an exact half of IBIAS, which the bench takes from a second copy of its rppd reference. With the network's copy the spread is no larger than with an exact one, so the bias network no longer sets the ceiling's spread; the level shift's sinks and resistors, and the rppd of the bench's IBIAS reference, now do. The sums of squares of the two parts do not add up to the whole over 20 samples, and the split was not taken further.
+So the fold's NMOS pair, 32 um2 against 16 um2 of lv NMOS at 62.5 nA a unit, carries most of the spread: the ceiling is IB_CEIL times 20 rppd units, so 1 % of IB_CEIL is 4.6 mV of ceiling. Repeated units at the old sizes did not help; four times the length and four times the count in the fold did. The kit draws the width and length offsets once for an instance whatever its m, so the m = 10 instances overstate the spread, and repeated units are what a layout would hold. Rows A and B were run with `make ceiling-spread`: A at 13:31 UTC on the project's working tree, not committed (copy=1: 4.34, 4.43 and 4.18 mV), and B, committed as 83e396b, from 14:45 UTC until the run was stopped at 15:05 UTC, with all 20 samples at typ and slow_cold and 5 at fast_hot (4.15 mV over those 5; copy=1: 4.34 and 4.43 mV). With A or B the spread with the network's copy is no larger than with an exact one, so the bias network no longer sets it there.
 
-The longer units raise the PMOS mirror's gate by about 50 mV, and the larger gate area slows the bias network's start: the start-up bench at slow_cold now reaches its end at 224.2 us against 212.8 us before, with 117.0 us of margin to DONE (`signoff sim ... startup --corner slow_cold`, 2026-12-24). The nominal ceiling moves by less than 2 mV (456.5, 453.3 and 467.2 mV at typ, slow_cold and fast_hot in this deck, against 458.6, 453.1 and 465.6 mV before). The added gate area is about 2,000 um2.
+A raised the start-up bench's time at slow_cold from 212.8 to 224.2 us and moved the nominal ceiling by less than 2 mV. The whole loop with A, 20 fixed-seed samples at slow_cold (`make mismatch-slow-cold`) and 20 at fast_hot and 70 C (`make mismatch-fast-hot`, a new target), both started at 12:36 UTC with `JOBS=4` each on the same working tree, gave the figures below. `make mismatch-fast-hot` first stopped after its simulations, because the quiescent rows, which hold at typ only, miss at fast_hot; its exit status is now printed and not used, and its figures were printed by the target's own command. No run failed.
 
-The whole loop was then run with 20 fixed-seed samples at slow_cold (`make mismatch-slow-cold`) and, with a new target, at fast_hot and 70 C, where the ceiling is highest (`make mismatch-fast-hot`), both started at 12:36 UTC on 2026-12-24 with `JOBS=4` each, beside `make plots`; they ended at 13:07 and 13:23 UTC. `make mismatch-fast-hot` first stopped after its simulations, because the quiescent rows, which hold at typ only, miss at fast_hot; its exit status is now printed and not used, and its figures were then printed by the target's own command. No run failed. These runs, `make ceiling-spread` and the driver runs below were made before the bench's IBIAS reference gained 100 fF at its output (section 11); the driver bench takes its currents from copies of the reference that the capacitor does not touch.
-
-| Figure | slow_cold, 0 C | fast_hot, 70 C |
+| Figure, circuit A | slow_cold, 0 C | fast_hot, 70 C |
 |---|---|---|
 | Highest bias, nominal | 457.4 mV | 472.2 mV |
 | Highest bias over 20 samples | 448.9 to 469.0 mV, 4.9 mV sigma | 464.0 to 483.8 mV, 4.7 mV sigma |
@@ -307,7 +306,9 @@ The whole loop was then run with 20 fixed-seed samples at slow_cold (`make misma
 | Settling from EN | 1.40 to 1.53 ms | 0.95 to 1.02 ms |
 | Decision at DONE | up in every sample | up in every sample |
 
-The highest bias at slow_cold spread by 16.4 mV sigma before (section 8.2), and by 4.9 mV now. The driver bench's fast fall now starts from 484 mV, the top of the 40 samples (483.8 mV at fast_hot), and the 120 mV fall in 10 us from there peaks at 496.6 to 497.3 mV at the locked corners (`signoff sim signoff/azowellbias.toml driver --at fast_start=0.484`, 2026-12-24), within the 500 mV limit. From 487 mV, just above the three-sigma top at fast_hot (472.2 + 3 x 4.7 = 486.4 mV), it peaks at 499.6, 499.8 and 500.3 mV at slow_cold, typ and fast_hot (`--at fast_start=0.487`), 0.3 mV over the limit at fast_hot. A stronger pull-down does not lower that peak: with 225 and 300 units in the pull-down sink in place of 150 (edited copies, not kept), the same fall peaked at 500.4 and 500.6 mV at fast_hot. The fall from the three-sigma top therefore stays open in `signoff/pending`, with its attempts: the degenerated shift sinks and the faster pull-down (section 7), this bias network, and the stronger sink.
+The highest bias at slow_cold had spread by 16.4 mV sigma with the built network (section 8.2). With A, the driver bench's 120 mV fall in 10 us from 484 mV, the top of the 40 samples, peaked at 496.6 to 497.3 mV at the locked corners, and from 487 mV, just above the three-sigma top at fast_hot (472.2 + 3 x 4.7 = 486.4 mV), at 499.6, 499.8 and 500.3 mV at slow_cold, typ and fast_hot (`signoff sim signoff/azowellbias.toml driver --at fast_start=0.484` and `0.487`, 2026-12-24; the driver bench takes its currents from the reference directly, not from the bias network). A stronger pull-down does not lower that peak: with 225 and 300 units in the pull-down sink in place of 150 (edited copies, not kept), the fall from 487 mV peaked at 500.4 and 500.6 mV at fast_hot.
+
+Neither A nor B was kept. With A, the model bench's monitor deck stopped with "timestep too small" at the IBIAS pin in `make monte-carlo`: first in the slow_cold run at 70 C, 56 us into the bias network's start. With 100 fF on the bench reference's output it ran through there, but the typ junction run at 70 C and one of its samples then stopped at 543 us, at the monitor comparator's decision; that run stopped at the same time with 0, 100 fF, 1 pF or 10 pF on the pin, with `method=gear`, `reltol=1e-4` or `trtol=7`, and with a cascoded start-up-done output, and ran through with the built network and with the NMOS change alone. With B, which passed that deck, the slow_cold run at 0 C, which the sign-off's `model` bench also runs, stopped the same way at 832 us. Its cause was not found in the time given to it, so the bias network, the bench reference and the driver bench's start of 480 mV are as signed off (commit e3c8f47), and the ceiling's spread stays open in `signoff/pending`. The bench and the two make targets stay for the next attempt, which should first find why the IBIAS pin stops the monitor deck with the longer fold units.
 
 ### 8.3 Corner crossings
 
@@ -371,6 +372,8 @@ Before the pull-down of section 7 the same fall peaked at 502.8 mV at typ and 50
 ### 8.1.2 CPU time with the model
 
 The model bench adds six runs to the sign-off and three to the fault run of `ceiling_inputs_swapped`. In the clean-clone `.ci/run` of 2026-12-24, started at 07:57 UTC, with other simulations sharing the machine for its first 28 minutes, the plain-case runs took 7.3, 5.3 and 9.9 minutes at typ, slow_cold and fast_hot and the junction-case runs 4.7, 3.4 and 5.0 minutes, of which the block decks are 2 to 3 minutes each. The fault's three runs take about 4.8 minutes each, because the faulted loop rests flat at its floor. The whole run took 36.8 minutes of wall time and 150.2 minutes of user CPU, within the 160 that CI may use. The run before it (07:10 UTC), with the plain-IBIAS sweeps run separately at every corner and a Monte Carlo of four jobs beside it all through, took 163.7 minutes; the sweeps now run in one deck and only in the plain case, and the comparators' slowest triangle moved from 0.02 to 0.05 mV/us. The next clean-clone run, started at 09:03 UTC on the same code with a Monte Carlo and `signoff run --release` beside it all through, took 35.0 minutes of wall time and 160.4 minutes of user CPU, just over the budget. The clean-clone run of the next commit, started at 09:38 UTC with nothing else running, took 31.5 minutes of wall time and 150.7 minutes of user CPU, within the budget on this machine.
+
+The clean-clone `.ci/run` of commit e3c8f47 (2026-12-24, started at 15:05 UTC, on an otherwise idle machine), whose circuit is that of the run of 07:57 UTC and whose `ota_loop` bench prints two more figures (section 6.1), was green: SIGNOFF PASS for both configurations (48 of 48 spec items, 3 of 3 and 1 of 1 faults) and 185 pytest tests passed, in 31.3 minutes of wall time and 152.0 minutes of user CPU. Its `model_agreement` and `model_junction` figures equal those of the 07:57 run to the digits printed.
 
 ## 9 Supply sequencing
 
@@ -453,4 +456,3 @@ The failures met on the way are listed below.
 | Junction case: a 20 us lift ended under the null at typ and fast_hot, but a 190 us lift of 230 mV overshot the null by 30 to 45 mV, and a 60 us lift of 170 mV drove the monitor down at slow_cold | the fast gear climbs by 0.3 to 0.45 mV/us during the lift, and a lift above a few mV/us trips the monitor | 190 mV over 140 us, stopping at 0.9 ms |
 | One slow_cold mismatch sample of `make monte-carlo` stopped the model bench: no rising edge on the 0.5 mV/us triangle | a span of 10 mV was less than the ceiling comparator's delay at that rate plus the sample's offset | spans of 4, 8 and 16 mV |
 | The loop's own cycle measures printed errors where the loop rests flat | no upward crossing in the hold window | the bench reads the waveform and takes the mean over whole periods itself; a flat loop's window mean stands for its bias |
-| After the bias network of section 8.2.1, the nominal run at slow_cold and 70 C of `make monte-carlo` stopped in the monitor's lag deck with "timestep too small" at the IBIAS pin, 56 us into the bias network's start | the bench's IBIAS reference drove the pin from an ideal current-controlled source, so the pin was a node of device capacitance alone | 100 fF on the reference's output, for its output and its wire to the pin, in every bench that uses the reference; the same deck then ran through |
