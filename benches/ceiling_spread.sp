@@ -6,8 +6,10 @@ ceiling_spread: ceiling level shift threshold with the bias network's copy
 * on it, and the bench prints the bias at which the level shift's two outputs
 * meet (the ceiling comparator's own offset is left out) and the bias
 * network's IB_CEIL over IBIAS. With copy=1 the level shift takes an exact
-* half of IBIAS instead, so the spread that remains is the level shift's own
-* (sinks and resistors) and the difference is the bias network's.
+* half of the current of a second copy of the bench's rppd reference instead,
+* so the spread that remains is the level shift's own (sinks and resistors)
+* and that of the second reference's resistors; comparing the two runs shows
+* how much the bias network adds.
 .include ibias_reference.spice
 .param copy=0
 
@@ -28,8 +30,8 @@ xl3 ib_pump    ib_pump    0 0 sg13_lv_nmos w=1u l=4u
 xl4 iup        iup        0 0 sg13_lv_nmos w=1u l=4u
 xl5 ib_ceilcmp ib_ceilcmp 0 0 sg13_lv_nmos w=1u l=4u
 
-* IB_CEIL through a meter, or an exact half of the same reference; the one
-* not used goes to ground through 1 ohm
+* IB_CEIL through a meter, or an exact half of a second reference copy; the
+* one not used goes to ground through 1 ohm
 xexact vdd ibn_exact ibc_exact 0 ibias_copies gain_n=0.4 gain_c=0.5
 vshift ib_shift ibc_net 0
 rnet_use    ibc_net   ibc {copy > 0.5 ? 1e12 : 1}

@@ -281,12 +281,12 @@ The table below gives each run.
 
 ### 8.2.1 Ceiling spread and the IBIAS fold
 
-The spread of the ceiling was then split with `benches/ceiling_spread.sp` (`make ceiling-spread`), which ramps the well slowly past the ceiling and prints the bias where the level shift's two outputs meet, and IB_CEIL over IBIAS. With `copy=1` the shift takes an exact half of IBIAS, so what remains is the shift's own spread. The first runs were made with the same deck in a scratch copy of the project, with the bias network edited as in each row; each row is 20 fixed-seed samples at typ unless it says otherwise (2026-12-24, between 12:00 and 12:35 UTC).
+The spread of the ceiling was then split with `benches/ceiling_spread.sp` (`make ceiling-spread`), which ramps the well slowly past the ceiling and prints the bias where the level shift's two outputs meet, and IB_CEIL over IBIAS. With `copy=1` the shift takes an exact half of the current of a second copy of the bench's rppd reference, so what remains is the shift's own spread and that of the second reference's resistors. The first runs were made with the same deck in a scratch copy of the project, with the bias network edited as in each row; each row is 20 fixed-seed samples at typ unless it says otherwise (2026-12-24, between 12:00 and 12:35 UTC).
 
 | Bias network | Ceiling sigma | IB_CEIL / IBIAS sigma |
 |---|---|---|
 | as built: fold NMOS four 2/4 um units against two, PMOS diode and IB_CEIL one m = 10 instance of 2/4 um each | 16.0 mV (slow_cold 17.3, fast_hot 14.2) | 3.2 % |
-| exact half of IBIAS (`copy=1`), the level shift's own sinks and resistors | 3.8 mV | none |
+| exact half of a second reference copy (`copy=1`): the level shift's own sinks and resistors, and the second reference's resistors | 3.8 mV | none |
 | fold NMOS units 2/16 um, four against two | 9.3 mV | 1.6 % |
 | fold NMOS units 2/16 um, sixteen against eight | 8.0 mV | 1.2 % |
 | the same, and every PMOS unit 2/16 um, still m = 10 instances | 5.8 mV (slow_cold 6.1, fast_hot 5.6) | 0.9 % |
