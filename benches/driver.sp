@@ -33,11 +33,9 @@ vrel  relsrc 0 pwl(0 0 50u 0 50.1u {vdd})
 rrel  relsrc rel 10k
 
 * VHOLD offset above VDD: floor, ramp to 250 mV, 20 mV step, ramp to 455 mV
-* The fast step starts from fast_start, 480 mV by default, above the highest
-* bias that the loop reaches at the ceiling at the locked corners (471 mV).
-* The slow_cold mismatch run of 2026-12-24 reached 491.9 mV in one sample,
-* above this start (design notes, section 8.2). VHOLD moves there at the
-* pump's fast gear of 0.4 mV/us.
+* The fast step starts from fast_start, 480 mV by default, above the ceiling
+* set point's mean plus three sigma with the loop's overshoot on top (design
+* notes, section 12.1). VHOLD moves there at the pump's fast gear of 0.4 mV/us.
 .param fast_start=0.48
 vhold vhsrc vdd pwl(0 0 700u 0 1325u 0.25 1700u 0.25 1701u 0.27 2000u 0.27 2462u 0.455
 +                   3560u 0.455 {3560u + (fast_start - 0.455) / 0.4k} {fast_start})

@@ -11,6 +11,7 @@ of the configurations that it ran.
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -33,6 +34,11 @@ SOURCES = {
     "logic_sim":  "RTL and gate netlist",
     "logic_flow": "routed layout",
     "ota_open":   "extracted OTA",
+}
+# Where a bench found nothing to measure against, its figure is a clipped 0,
+# so the cell names what its runs print instead: bench, flag, text
+NOTHING_FOUND = {
+    "monitor": ("crossing_inside", "no crossing in range"),
 }
 
 
@@ -94,9 +100,41 @@ def read_values(build, name):
 
 def corner_of(where):
     for corner in CORNERS:
-        if where == corner or where.startswith(corner + " "):
+        if where == corner or where.startswith((corner + " ", corner + ",")):
             return corner
-    return where.split()[0]
+    return where.split()[0].rstrip(",")
+
+
+def run_log(build, name, bench, where):
+    folder = re.sub(r"[ =]", "_", where)
+    path = build / "signoff" / name / "spec" / bench / folder / "run.log"
+    if not path.is_file():
+        raise ResultsError(f"no run log at {path}")
+    return path
+
+
+def printed(path, figure):
+    found = re.findall(rf"^{figure} = (\S+)$", path.read_text(), re.MULTILINE)
+    if not found:
+        raise ResultsError(f"{path}: no line '{figure} = number'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise ResultsError(f"{path}: {figure} reads {found[-1]!r}")
+
+
+def nothing_found(build, name, row, entries):
+    """The bench's text where none of a corner's runs found what the row measures against."""
+    bench = row["figure"].split(".")[0]
+    if bench not in NOTHING_FOUND or not entries:
+        return None
+    flag, text = NOTHING_FOUND[bench]
+    runs = [where for where, _, _ in entries if ", " not in where]
+    if not runs:
+        return None
+    if any(printed(run_log(build, name, bench, where), flag) for where in runs):
+        return None
+    return text
 
 
 def source_of(row, netlists):
@@ -104,13 +142,20 @@ def source_of(row, netlists):
     return f"{SOURCES.get(bench, ' and '.join(sorted(set(netlists))))}, `{bench}`"
 
 
-def cell(row, entries):
+def cell(row, entries, nothing=None):
     """Worst value at one corner, with the count of samples where there are several."""
     if not entries:
         return ""
     worst = min(entries, key=lambda entry: margin(row, entry[1]))
+    if nothing and worst[1] == 0:
+        return nothing
     text = f"{worst[1]:.4g}"
-    if len(entries) > 1:
+    if nothing:
+        text = f"{nothing}, {text}"
+    # a statistic over samples names itself after a comma ("typ, sigma of 20 samples")
+    if ", " in worst[0]:
+        text += f" ({worst[0].split(', ', 1)[1]})"
+    elif len(entries) > 1:
         text += f" (worst of {len(entries)})"
     return text
 
@@ -138,7 +183,9 @@ def table(build, label):
             lines.append("| " + " | ".join([
                 row.get("about", row["name"]).replace("|", "/"),
                 limit_text(row),
-                *(cell(row, by_corner.get(corner, [])) for corner in CORNERS),
+                *(cell(row, by_corner.get(corner, []),
+                       nothing_found(build, name, row, by_corner.get(corner, [])))
+                  for corner in CORNERS),
                 f"{margin(row, worst):.4g}{unit}",
                 source_of(row, [entry[2] for entry in found]),
             ]) + " |")

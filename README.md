@@ -1,6 +1,6 @@
 # azowellbias
 
-azowellbias is an adaptive n-well bias generator for the always-on domain of a low-power radio on IHP SG13G2. It drives the n-well of its own sense devices and of the radio's retained logic (VNW) between VDD and VDD + 0.5 V, to the reverse bias of least leakage. A leakage-component monitor compares an array of single off sg13_lv PMOS devices with an array of stacked off pairs in the driven well. A fully differential transimpedance stage and a hysteretic comparator turn the difference into a direction, and asynchronous standard-cell logic steers a current-starved charge pump. The pump sets a hold voltage on a capacitor to VDD, and an sg13_hv PMOS driver from VDDIO regulates VNW to it. A second comparator stops the well at a ceiling of VDD + 465 mV, where the kit's devices leak least at nearly every corner. The ceiling comes from the IP's own bandgap reference on VDDIO through ratios of one rppd unit, so neither IBIAS nor the sheet resistance moves it. No clock and no trim are used.
+azowellbias is an adaptive n-well bias generator for the always-on domain of a low-power radio on IHP SG13G2. It drives the n-well of its own sense devices and of the radio's retained logic (VNW) between VDD and VDD + 0.5 V, to the reverse bias of least leakage. A leakage-component monitor compares an array of single off sg13_lv PMOS devices with an array of stacked off pairs in the driven well. A fully differential transimpedance stage and a hysteretic comparator turn the difference into a direction, and asynchronous standard-cell logic steers a current-starved charge pump. The pump sets a hold voltage on a capacitor to VDD, and an sg13_hv PMOS driver from VDDIO regulates VNW to it. A second comparator stops the well at a ceiling of VDD + 462 mV, where the kit's devices leak least at nearly every corner. The ceiling comes from the IP's own bandgap reference on VDDIO through ratios of one rppd unit, so neither IBIAS nor the sheet resistance moves it. No clock and no trim are used.
 
 ## 1 Block diagram
 
@@ -17,7 +17,7 @@ azowellbias is an adaptive n-well bias generator for the always-on domain of a l
   |   (k = 55/32)   overload clamp   comparator <- ceil_p/n      vhold
   |                                  (ceiling)       |             |
   +---> ceiling_reference: bandgap core 24:1 pnpMPA, |             |
-  |     REF_OK, start-up, dividers 40/28 rppd -------+             |
+  |     REF_OK, start-up, dividers 40/32 rppd -------+             |
   +------------------------------------------------ well_driver <--+
                                      10 pF hold to VDD, PI regulator,
                                      1:60 hv PMOS from VDDIO, 500 nA sink,
@@ -41,29 +41,37 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 ## 3 Results
 
-The datasheet (`doc/datasheet.md`) opens with the error budget from the model, and gives the ports, the operating conditions with IBIAS's tracking of the rppd sheet resistance, and every row of the specification and of the project at every corner with its margin, written by `doc/results.py` from the sign-off's values. The table below gives the main figures. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics, the logic from its standard-cell netlist.
+The datasheet (`doc/datasheet.md`) opens with the error budget from the model, and gives the ports, the operating conditions, the ceiling reference, and every row of the specification and of the project at every corner with its margin, written by `doc/results.py` from the sign-off's values. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics, the logic from its standard-cell netlist.
 
-The figures come from the clean-clone run of `.ci/run` on 2026-12-24, started at 07:57 UTC, whose `make check` ran every row: 36.8 minutes of wall time on 8 cores and 150.2 minutes of user CPU (`/usr/bin/time`), with other simulations sharing the machine for its first 28 minutes. It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 48 spec items passed and its three planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 185 pytest tests passed. The last clean-clone run, of commit e3c8f47 on 2026-12-24 at 15:05 UTC, on the same circuit, was green as well, in 31.3 minutes of wall time and 152.0 minutes of user CPU. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C.
+The figures below come from the clean-clone run of `.ci/run` of commit 33fa55d on 2026-12-25, started at 03:03 UTC with an empty HOME on an otherwise idle 8-core machine: 24.5 minutes of wall time and 156.3 minutes of user CPU (`/usr/bin/time`). It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 60 spec items passed and its four planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 203 pytest tests passed. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C. The ceiling's mismatch samples run at typ.
 
 The table below gives the main rows.
 
 | Row | Limit | typ | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Settled leakage over its minimum | at most 1.5 | 1.128 | 1.029 | 1.113 | schematic, extracted OTA, `loop` |
-| Highest bias above VDD | at most 500 mV | 463.2 mV | 457.2 mV | 470.5 mV | schematic, extracted OTA, `loop` |
-| Lowest bias above VDD after release | at least 0 mV | 8.08 mV | 7.82 mV | 8.77 mV | schematic, extracted OTA, `loop` |
-| Settling to 20 mV | at most 5 ms | 1.20 ms | 1.45 ms | 0.97 ms | schematic, extracted OTA, `loop` |
-| Ripple while holding | at most 20 mV | 4.40 mV | 6.01 mV | 4.77 mV | schematic, extracted OTA, `loop` |
-| Quiescent current, both supplies | at most 8 uA (typ only) | 3.89 uA |  |  | schematic, extracted OTA, `loop` |
-| Model held bias against the transistors', plain case | at most 15 mV | 0.08 mV | 0.05 mV | 0.06 mV | model against schematic, extracted OTA, `model` |
-| Model held bias against the transistors', junction case at 70 C (E5) | at most 15 mV | 0.04 mV | 0.28 mV | 0.27 mV | model against schematic, extracted OTA, `model` |
+| Settled leakage over its minimum | at most 1.5 | 1.121 | 1.025 | 1.128 | schematic, extracted OTA, `loop` |
+| Highest bias above VDD | at most 500 mV (project: 480 mV) | 464.5 mV | 462.9 mV | 465.1 mV | schematic, extracted OTA, `loop` |
+| Lowest bias above VDD after release | at least 0 mV | 8.08 mV | 7.82 mV | 8.76 mV | schematic, extracted OTA, `loop` |
+| Settling to 20 mV | at most 5 ms | 1.20 ms | 1.47 ms | 0.96 ms | schematic, extracted OTA, `loop` |
+| Ripple while holding | at most 20 mV | 4.35 mV | 6.34 mV | 4.61 mV | schematic, extracted OTA, `loop` |
+| Quiescent current, both supplies | at most 8 uA (typ only) | 4.14 uA |  |  | schematic, extracted OTA, `loop` |
+| Ceiling set point, nominal | at most 473 mV | 462.0 mV | 461.0 mV | 461.9 mV | schematic, `ceiling` |
+| Ceiling set point over 20 samples: worst, sigma, mean plus three sigma | 473 mV, 2.5 mV, 473 mV | 466.9, 1.78, 467.9 mV |  |  | schematic, `ceiling` |
+| Set point move with a plain IBIAS of 0.7 and 1.3 times 250 nA | at most 2 mV | 0.17 mV | 0.19 mV | 0.06 mV | schematic, `ceiling` |
+| Ceiling shift's bow from 0 to 70 C | at most 3 mV (typ) | 0.89 mV |  |  | schematic, `ceiling_bow` |
+| Ceiling reference current from VDDIO | at most 0.6 uA (typ) | 0.42 uA |  |  | schematic, `ceiling` |
+| Ceiling reference loop phase margin | at least 45 deg | 67.0 deg | 67.3 deg | 67.1 deg | schematic, `reference_loop` |
+| VDDIO 500 us after EN: VNW - VDD before it, well bias gained 250 us after it | at most 10 mV, at least 50 mV | 0.11, 116.9 mV | 0.13, 94.1 mV | 0.12, 145.9 mV | schematic, extracted OTA, `vddio_late` |
+| Model held bias against the transistors', plain case | at most 15 mV | 0.07 mV | 0.04 mV | 0.05 mV | model against schematic, extracted OTA, `model` |
+| Model held bias against the transistors', junction case at 70 C (E5) | at most 15 mV | 0.04 mV | 0.29 mV | 0.25 mV | model against schematic, extracted OTA, `model` |
+| Model draws peaking above 500 mV, plain case (`make monte-carlo`, not CI) | at most 0.135 % | 0.000 % | 0.000 % | 0.000 % | model, run of 2026-12-25 11:56 UTC |
 | Loop in the junction case at 70 C: settled bias against the crossing (D5) | at most 80 mV | 11.6 mV | 0.8 mV | 18.7 mV | schematic, extracted OTA, `loop` |
-| Monitor null error in the junction case at 70 C, worst of 20 samples (E3) | at most 80 mV | 29.2 mV | 25.9 mV | 37.9 mV | schematic, extracted OTA, `monitor` |
+| Monitor null error in the junction case at 70 C, worst of 20 samples (E3) | at most 80 mV | 33.1 mV | 30.0 mV | 39.7 mV | schematic, extracted OTA, `monitor` |
 | OTA phase margin, differential loop | at least 55 deg | 70.1 deg | 80.0 deg | 60.5 deg | extracted OTA, `ota_loop` |
 | OTA phase margin, common-mode loop | at least 45 deg | 54.1 deg | 50.2 deg | 59.6 deg | extracted OTA, `ota_loop` |
-| Start-up, EN to DONE and the stage settled | at most 500 us | 183.5 us | 212.8 us | 156.7 us | schematic, extracted OTA, `startup` |
+| Start-up, EN to DONE and the stage settled | at most 500 us | 183.1 us | 212.3 us | 156.6 us | schematic, extracted OTA, `startup` |
 
-The error budget from the model, with each source's share of the bias error and the 3-sigma total, leads the datasheet (section 1.1).
+The error budget from the model, with each source's share of the bias error and the 3-sigma total, leads the datasheet (section 1.1). The fraction of draws above 500 mV comes from `make monte-carlo`, which is not part of CI and took 81 minutes of wall time on 8 cores in the run of 2026-12-25 at 11:56 UTC, with a two-thread model run beside it for its first 20 minutes.
 
 Rows not met yet are listed with their reasons in `signoff/pending`, which CI prints.
 

@@ -495,3 +495,13 @@ The failures met on the way are listed below. The runs were `signoff sim` runs o
 | `ceiling_bow` and `reference_loop` found wrong operating points, a bow of 25 mV at fast_hot and phase margins of 264 deg | DC found states with the core off, with its PNPs off, or with the EN level shifter latched low, and the second sweep of a nested `.dc` started from the first's last point | nodesets on the shifter, the amplifier output, the comparison node and the branch nodes, and two sweeps each from its own operating point; at fast_hot the bow sweep still starts in a state with the core off below 40 C, which a transient at ff and 0 C does not reach, so the row is read at typ only |
 | Sample 13 of the plain case at typ stopped the model bench in `make monte-carlo`: no rising edge on the slowest triangle of the ceiling comparator | the triangles' spans were set in well volts for a shift of gain 1, and the divider's gain refers the comparator's offset to the well over twice | spans of 5, 8 and 16 mV at the comparator's input, divided by the shift's measured gain |
 | Four of 20 slow_cold samples at 0 C stopped the model's monitor deck with timestep too small, named at the IBIAS pin, two at 105 and 821 us and two at the monitor comparator's decision near 800 us | the first two: DONE's new NOR gate had st's PMOS at VDD, so the stack's middle node floated between two off devices while the timer ran; the other two: the deck's trtol of 30 at the comparator's edge | REF_OK's PMOS at VDD, which ties the middle node to VDD while the reference runs; the model's monitor deck at trtol 7, with which all 20 samples ran through (17 s of CPU each); the `monitor` bench keeps trtol 30 and ran through in CI |
+| The datasheet, the README and the pending list still described the ceiling that the reference replaced, a copy of IBIAS through 20 rppd units: they asked for an IBIAS made over rppd, gave the bias error as about 42 mV of three sigma from the ceiling's shift, and kept `ceiling_mismatch` open | those sections were not rewritten when the reference landed, and no bench reads prose | the sections were rewritten from runs of the shipped circuit: the clean-clone CI run, `make plots` with its Monte Carlo, and the runs of section 12.1 |
+
+### 12.1 Ceiling reference in the whole loop
+
+The two runs below check the reference beyond its rows, on the shipped circuit, on 2026-12-25.
+
+| Run | Result |
+|---|---|
+| `signoff sim signoff/azowellbias.toml driver --at fast_start=0.472`, at typ and then fast_hot, started at 12:00 UTC: the 120 mV VDD fall in 10 us from the set point's mean plus three sigma at typ (467.9 mV) with the loop's largest overshoot of its nominal set point on top (3.2 mV at fast_hot) | held bias 471.7 and 471.4 mV before the fall, peak 484.8 mV at typ and 485.3 mV at fast_hot, against 500 mV |
+| `signoff sim signoff/azowellbias.toml model --corner typ` on a copy with the planted fault `reference_r2_unit_missing`, started at 12:04 UTC | the model's held bias 489.47 mV and the transistors' 489.53 mV, against 458.64 and 458.71 mV without the fault; `model_agreement` stays met at 0.06 mV, so the model follows the reference's resistor ratio |
