@@ -41,9 +41,9 @@ The top cell `azowellbias` (spice/azowellbias.spice) has the ports below.
 
 ## 3 Results
 
-The datasheet (`doc/datasheet.md`) opens with the error budget from the model, and gives the ports, the operating conditions, the ceiling reference, and every row of the specification and of the project at every corner with its margin, written by `doc/results.py` from the sign-off's values. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics, the logic from its standard-cell netlist.
+The datasheet (`doc/datasheet.md`) opens with the error budget from the model, and gives the ports, the operating conditions with IBIAS and the ceiling, and every row of the specification and of the project at every corner with its margin, written by `doc/results.py` from the sign-off's values. The OTA is drawn (`layout/ota.py`, picture in `layout/ota.png`), and every bench that contains it simulates its extracted layout with wiring capacitance. The other blocks are simulated from their schematics, the logic from its standard-cell netlist.
 
-The figures below come from the clean-clone run of `.ci/run` of commit 33fa55d on 2026-12-25, started at 03:03 UTC with an empty HOME on an otherwise idle 8-core machine: 24.5 minutes of wall time and 156.3 minutes of user CPU (`/usr/bin/time`). It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 60 spec items passed and its four planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 203 pytest tests passed. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C. The ceiling's mismatch samples run at typ.
+The figures below come from the clean-clone run of `.ci/run` of commit 557eaaf, whose circuit is the one shipped, on 2026-12-25, started at 13:31 UTC with an empty HOME and nothing else running on 8 cores: 32.8 minutes of wall time and 207.1 minutes of user CPU (`/usr/bin/time`), over the 160 CPU minutes that CI may take (open in `signoff/pending`). It ended SIGNOFF PASS for `signoff/azowellbias.toml`, with its 60 spec items passed and its four planted faults caught, and SIGNOFF PASS for `signoff/ota.toml` with its planted layout fault caught, and 203 pytest tests passed. The loop figures are from the `loop` bench at typ (tt, 1.2 V, 3.3 V, 27 C), slow_cold (ss, 1.08 V, 3.0 V, 0 C) and fast_hot (ff, 1.32 V, 3.6 V, 70 C), and the junction case at 70 C. The ceiling's mismatch samples run at typ.
 
 The table below gives the main rows.
 

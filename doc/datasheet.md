@@ -46,7 +46,7 @@ In the plain case the ceiling comparator's offset, referred to the well 2.25 tim
 
 ### 1.2 Model against transistors
 
-The model's held bias is compared with a run of the whole loop on transistors at each corner, in the plain case by `model_agreement` and in the junction case by `model_junction`, both at most 15 mV. The table below gives the clean-clone CI run of 2026-12-25, started at 03:03 UTC (commit 33fa55d).
+The model's held bias is compared with a run of the whole loop on transistors at each corner, in the plain case by `model_agreement` and in the junction case by `model_junction`, both at most 15 mV. The table below gives the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf).
 
 | Case | Figure | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -86,11 +86,11 @@ The IP is verified over the conditions below. Each supply step is a row of the s
 | VDD | 1.08 to 1.32 V | | |
 | VDDIO | 3.0 to 3.6 V | | |
 | Temperature | 0 to 70 C | | |
-| IBIAS | 250 nA, 3 % tolerance; 0.7 to 1.3 times for the ceiling | highest bias 464.6 mV with IBIAS 3 % high at typ (at most 500 mV); set point moved by at most 0.19 mV from 0.7 to 1.3 times | CI run of 2026-12-25, 03:03 UTC |
-| VDD fall | 100 mV in 50 us at the ceiling | 6.85 mV at most of excursion (at most 40 mV) | CI run of 2026-12-25, 03:03 UTC |
-| Fast VDD fall | 120 mV in 10 us from a held bias of VDD + 480 mV | 493.3 mV at most highest bias (at most 500 mV) | CI run of 2026-12-25, 03:03 UTC |
-| VDDIO rise | 100 mV in 50 us at the ceiling | 0.12 mV at most of excursion (at most 20 mV) | CI run of 2026-12-25, 03:03 UTC |
-| Supply order | either supply first, EN low or high | VNW at most 0.13 mV below VDD with VDDIO at 0; with VDDIO 500 us after EN, VNW within 0.13 mV of VDD and READY low until VDDIO arrives | CI run of 2026-12-25, 03:03 UTC |
+| IBIAS | 250 nA, 3 % tolerance; 0.7 to 1.3 times for the ceiling | highest bias 464.6 mV with IBIAS 3 % high at typ (at most 500 mV); set point moved by at most 0.19 mV from 0.7 to 1.3 times | CI run of 2026-12-25, 13:31 UTC |
+| VDD fall | 100 mV in 50 us at the ceiling | 6.85 mV at most of excursion (at most 40 mV) | CI run of 2026-12-25, 13:31 UTC |
+| Fast VDD fall | 120 mV in 10 us from a held bias of VDD + 480 mV | 493.3 mV at most highest bias (at most 500 mV) | CI run of 2026-12-25, 13:31 UTC |
+| VDDIO rise | 100 mV in 50 us at the ceiling | 0.12 mV at most of excursion (at most 20 mV) | CI run of 2026-12-25, 13:31 UTC |
+| Supply order | either supply first, EN low or high | VNW at most 0.13 mV below VDD with VDDIO at 0; with VDDIO 500 us after EN, VNW within 0.13 mV of VDD and READY low until VDDIO arrives | CI run of 2026-12-25, 13:31 UTC |
 
 The fast fall of the row starts from 480 mV, above every bias that the loop holds. The loop's highest bias is 462.9 to 465.1 mV at the three corners, at most 3.2 mV over the nominal set point, and the set point's mean plus three sigma over 20 mismatch samples at typ is 467.9 mV (section 3). From 472 mV, that top plus the loop's largest overshoot, the same fall peaked at 484.8 mV at typ and 485.3 mV at fast_hot (design notes, section 12.1).
 
@@ -100,7 +100,7 @@ The ceiling is set by `ceiling_reference` on VDDIO, whose bandgap current throug
 
 ## 3 Characteristics
 
-The table below gives every row of the specification and of the project at every corner, with its margin to the limit. Each figure says whether it comes from the model, the schematic or the extracted layout. The benches simulate the blocks from their schematics, the drawn OTA from its extracted layout with wiring capacitance, and the logic from its synthesised standard-cell netlist. The table is written by `doc/results.py` from the report of the clean-clone CI run of 2026-12-25, started at 03:03 UTC (commit 33fa55d). A statistic over mismatch samples names itself beside its figure, and mismatch samples run at typ.
+The table below gives every row of the specification and of the project at every corner, with its margin to the limit. Each figure says whether it comes from the model, the schematic or the extracted layout. The benches simulate the blocks from their schematics, the drawn OTA from its extracted layout with wiring capacitance, and the logic from its synthesised standard-cell netlist. The table is written by `doc/results.py` from the report of the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf). A statistic over mismatch samples names itself beside its figure, and mismatch samples run at typ.
 
 | Row | Limit | typ | slow_cold | fast_hot | Margin | Source |
 |---|---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The table below gives every row of the specification and of the project at every
 | Time from enable, at zero bias, to within 20 mV of the final bias | at most 5 ms | 1.203 | 1.469 | 0.9639 | 3.531 ms | schematic, extracted OTA, `loop` |
 | Well ripple, peak to peak, over the hold window | at most 20 mV | 4.348 | 6.337 | 4.61 | 13.66 mV | schematic, extracted OTA, `loop` |
 | Current from VDD and VDDIO together while holding | at most 8 uA | 4.14 |  |  | 3.86 uA | schematic, extracted OTA, `loop` |
-| Monitor null against the sense devices' own crossing at 70 C, worst mismatch sample | at most 80 mV | 0 (worst of 20) | 28.44 (worst of 20) | 0 (worst of 20) | 51.56 mV | schematic, extracted OTA, `monitor` |
+| Monitor null against the sense devices' own crossing at 70 C, worst mismatch sample | at most 80 mV | no crossing in range | 28.44 (worst of 20) | no crossing in range | 51.56 mV | schematic, extracted OTA, `monitor` |
 | Transimpedance stage phase margin, differential loop, with its feedback network | at least 55 deg | 70.13 | 79.95 | 60.55 | 5.549 deg | extracted OTA, `ota_loop` |
 | Transimpedance stage phase margin, common-mode loop | at least 45 deg | 54.11 | 50.23 | 59.64 | 5.23 deg | extracted OTA, `ota_loop` |
 | Enable to bias network and transimpedance outputs settled | at most 500 us | 183.1 | 212.3 | 156.6 | 287.7 us | schematic, extracted OTA, `startup` |
@@ -166,7 +166,7 @@ The table below gives every row of the specification and of the project at every
 | Highest well bias of the plain loop run, under the 480 mV start of the fast VDD fall (design review G1) | at most 480 mV | 464.5 | 462.9 | 465.1 | 14.86 mV | schematic, extracted OTA, `loop` |
 | Open-loop differential gain of the ota at 10 Hz, loaded by the stage's 2 Mohm and 1.35 pF feedback and 20 fF on each output | at least 60 dB | 76.49 | 77.62 | 63.39 | 3.385 dB | extracted OTA, `ota_open` |
 
-Written by `doc/results.py` from the values of the clean-clone CI run of 2026-12-25, started at 03:03 UTC (commit 33fa55d).
+Written by `doc/results.py` from the values of the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf).
 
 ## 4 Error model
 
@@ -202,8 +202,9 @@ The drawn OTA (`layout/ota.py`, picture by `layout/ota_png.py`):
 
 ## 6 Open items
 
-The item below stays open in `signoff/pending`, which CI prints.
+The items below stay open in `signoff/pending`, which CI prints. The figures are from the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf) (design notes, section 8.1.1).
 
 | Item | State |
 |---|---|
-| CPU time of a loop run | Four of the fourteen loop runs of the sign-off take more than the plan's 6 minutes each: the plain run at fast_hot (7.1 minutes), the junction case at typ and fast_hot (7.2 and 10.3) and the model bench's plain run at fast_hot (7.2), in the clean-clone CI run of 2026-12-25, started at 03:03 UTC (design notes, section 8.1). CI as a whole took 156.3 CPU minutes, within its 160. |
+| CPU time of a loop run | Ten of the fourteen loop runs of the sign-off take more than the plan's 6 minutes each, up to 11.4 minutes for the junction case at fast_hot. |
+| CPU time of CI | The whole `.ci/run` took 207.1 minutes of user CPU against its 160, and 32.8 minutes of wall time on 8 cores. By their wall times, the eight loop runs and the model bench's six runs took about 121 of those minutes. |

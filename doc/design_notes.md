@@ -247,6 +247,8 @@ What remains is the figures' own cost: eight loop runs of several minutes each, 
 
 The next clean-clone `.ci/run`, started at 02:33 UTC on a different machine, took 14.8 minutes of wall time and 82.7 minutes of user CPU, within the budget. Its benches differ from the earlier run's only in the block benches' IBIAS copies, which moved into one shared subcircuit (`driver`, `driver_loop`, `driver_release` and `pump`), which moved four of their figures at typ in the fifth or sixth significant digit (their other corners were not compared with the earlier run). By bench, from its runs' wall times: the loop 38.7 minutes, the monitor 27.4, start-up 5.4, sequencing 4.9, the comparator 3.1 and the rest 1.4. Every bench, and each of the eight loop runs, took less than half its time in the earlier run, so the budget is met on this machine and was not on the earlier one. The clean-clone run started at 03:18 UTC, which added the logic's bench and flow (section 10), took 19.1 minutes of wall time and 106.9 minutes of user CPU. Its loop runs took 50.9 minutes, the monitor 32.8, start-up 8.1, sequencing 5.4, the comparator 4.7 and the rest 2.8, and the logic's flow about 1 minute.
 
+The clean-clone `.ci/run` of commit 557eaaf (2026-12-25, started at 13:31 UTC, with an empty HOME and nothing else running on 8 cores), on the circuit with the ceiling reference (section 12), took 32.8 minutes of wall time and 207.1 minutes of user CPU, over the budget. By bench, from its runs' wall times: the model bench 60.7 minutes, the loop 60.1, the monitor 33.6, the ceiling 11.6, start-up 10.4, `vddio_late` 9.0 and the rest 13.8. The loop runs took 7.3, 5.9 and 9.8 minutes at typ, slow_cold and fast_hot, 6.3 and 6.2 at the IBIAS ends and 8.1, 5.2 and 11.4 in the junction case, and the model bench's loops 4.7 to 8.8 minutes. The budget stays open in `signoff/pending`.
+
 ### 8.2 Mismatch at slow_cold
 
 `make mismatch-slow-cold` ran 20 fixed-seed mismatch samples of the loop at slow_cold with the nominal IBIAS, plus the nominal run, on the circuit of sections 2 to 7 with 2.1 ms runs (2026-12-24, started at 00:41 UTC, 22.5 minutes of wall time and 154 minutes of user CPU on 8 cores). No run failed. Over the 20 samples the leakage ratio is 1.006 to 1.049 (at most 1.5), the highest bias 430.7 to 491.9 mV (at most 500), settling 1.35 to 1.56 ms from EN (at most 5), and the monitor asks up at DONE in every sample, with IUP of 1.77 to 2.04 nA. Every sample settles at least 0.04 ms before the hold window begins. The run of 2026-12-23 at 11:44 UTC, on the circuit before the mended driver and k = 55/32, with 5 ms runs and the settled leakage read with `abs`, had given 1.129 to 1.184, 433.5 to 487.2 mV and 1.39 to 1.62 ms.
@@ -503,5 +505,5 @@ The two runs below check the reference beyond its rows, on the shipped circuit, 
 
 | Run | Result |
 |---|---|
-| `signoff sim signoff/azowellbias.toml driver --at fast_start=0.472`, at typ and then fast_hot, started at 12:00 UTC: the 120 mV VDD fall in 10 us from the set point's mean plus three sigma at typ (467.9 mV) with the loop's largest overshoot of its nominal set point on top (3.2 mV at fast_hot) | held bias 471.7 and 471.4 mV before the fall, peak 484.8 mV at typ and 485.3 mV at fast_hot, against 500 mV |
-| `signoff sim signoff/azowellbias.toml model --corner typ` on a copy with the planted fault `reference_r2_unit_missing`, started at 12:04 UTC | the model's held bias 489.47 mV and the transistors' 489.53 mV, against 458.64 and 458.71 mV without the fault; `model_agreement` stays met at 0.06 mV, so the model follows the reference's resistor ratio |
+| `signoff sim signoff/azowellbias.toml driver --at fast_start=0.472`, at typ and then fast_hot, started at 12:00 UTC: the 120 mV VDD fall in 10 us from the set point's mean plus three sigma at typ (467.9 mV in the clean-clone CI run of 13:31 UTC) with the loop's largest overshoot of its nominal set point on top (3.2 mV at fast_hot) | held bias 471.7 and 471.4 mV before the fall, peak 484.8 mV at typ and 485.3 mV at fast_hot, against 500 mV |
+| `signoff sim signoff/azowellbias.toml model --corner typ` on a copy with the planted fault `reference_r2_unit_missing`, started at 12:04 UTC | the model's held bias 489.47 mV and the transistors' 489.53 mV, against 458.64 and 458.71 mV without the fault in the clean-clone CI run of 13:31 UTC (commit 557eaaf); `model_agreement` stays met at 0.06 mV, so the model follows the reference's resistor ratio |
