@@ -202,7 +202,7 @@ The drawn OTA (`layout/ota.py`, picture by `layout/ota_png.py`):
 
 ## 6 Open items
 
-The items below stay open in `signoff/pending`, which CI prints. The figures are from the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf) (design notes, section 8.1.1).
+The items below stay open in `signoff/pending`, which CI prints. The figures are from the clean-clone CI run of 2026-12-25, started at 13:31 UTC (commit 557eaaf), and the design notes (section 8.1.1) split them by bench.
 
 | Item | State |
 |---|---|
